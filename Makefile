@@ -15,7 +15,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAP         ?= 3
 
-.PHONY: all rtl test typ testmode check clean
+.PHONY: all rtl test typ testmode layout check clean
 
 all: rtl
 
@@ -45,6 +45,16 @@ testmode: rtl
 	    echo "testmode: CAP must be a unit number from 0 to 7, not '$(CAP)'" >&2; exit 2; fi
 	signoff sim signoff/rumdac.toml weights --corner tt
 	@tclsh measure/testmode.tcl build/signoff/rumdac.sim.weights/spec/weights/tt/weights.dat $(CAP)
+
+# ----------------------------------------------------------------------
+# Drawn MDAC core: drawing, DRC, LVS and extraction in build/layout
+# ----------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac.tcl < /dev/null
 
 # ----------------------------------------------------------------------
 # Sign-off

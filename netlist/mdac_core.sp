@@ -86,10 +86,14 @@ xcsn6   sumn bn6 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 xcsn7   sumn bn7 sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Feedback capacitors, two units a side
-xcfp0   sump vresp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcfp1   sump vresp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcfn0   sumn vresn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcfn1   sumn vresn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* Their output plates (cfop, cfon) are held at VCM by their own switches
+* while CK2D is low and join the outputs only while it is high. While the
+* units track, the OTA is open loop and its outputs wander off VCM with the
+* summing-node drop, so the charge frozen at CK1 fall must not see them.
+xcfp0   sump cfop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp1   sump cfop sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn0   sumn cfon sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn1   sumn cfon sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * Top-plate switches to VCMI
 * They open at CK1 fall, the sampling instant, ahead of the bottom plates.
@@ -106,6 +110,16 @@ xrsn_p     vresp ck2d_b vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xrsp_p     vresp ck2d_s vcm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrsn_n     vresn ck2d_b vcm vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrsp_n     vresn ck2d_s vcm vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* Feedback plates
+xfbn_p     cfop ck2d_s vresp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; in the loop, 20 ps with Cf keeps its pole far above crossover
+xfbp_p     cfop ck2d_b vresp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; carries the top of the swing
+xfbn_n     cfon ck2d_s vresn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfbp_n     cfon ck2d_b vresn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcrn_p     cfop ck2d_b vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; carries only Cf's tracking current, 0.2 ns to VCM
+xcrp_p     cfop ck2d_s vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcrn_n     cfon ck2d_b vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrp_n     cfon ck2d_s vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DAC units
 xdac0   d0 ck2d_s ck2d_b bp0 bn0 vrefp vrefn vdd vss mdac_dac_unit
@@ -126,6 +140,8 @@ xcmfb   vresp vresn cmfb vcm ck1 ck2 ibias vdd vss cmfb
 * Wire loads
 csump   sump vss {cw_sum}
 csumn   sumn vss {cw_sum}
+ccfop   cfop vss {cw_plate}
+ccfon   cfon vss {cw_plate}
 coutp   vresp vss {cw_out}
 coutn   vresn vss {cw_out}
 .ends mdac_core
