@@ -30,12 +30,14 @@ crefn   vrefn 0  10p
 * ----------------------------------------------------------------------
 vck1    ck1s   0  dc 0      pulse({vdd} 0 44.9n 0.2n 0.2n 54.8n {tper})
 vck1b   ck1bs  0  dc {vdd}  pulse(0 {vdd} 44.9n 0.2n 0.2n 54.8n {tper})
+vcks    ckss   0  dc 0      pulse({vdd} 0 45.4n 0.2n 0.2n 54.8n {tper})
 vck2    ck2s   0  dc {vdd}  pulse(0 {vdd} 47.9n 0.2n 0.2n 48.8n {tper})
 vck2b   ck2bs  0  dc 0      pulse({vdd} 0 47.9n 0.2n 0.2n 48.8n {tper})
 vck2d   ck2ds  0  dc {vdd}  pulse(0 {vdd} 51.4n 0.2n 0.2n 46.3n {tper})
 vck2db  ck2dbs 0  dc 0      pulse({vdd} 0 51.4n 0.2n 0.2n 46.3n {tper})
 rck1    ck1s   ck1   50
 rck1b   ck1bs  ck1b  50
+rcks    ckss   cks   50
 rck2    ck2s   ck2   50
 rck2b   ck2bs  ck2b  50
 rck2d   ck2ds  ck2d  50
@@ -70,58 +72,104 @@ ehcn    hcm   hc1    outn 0 0.5
 vholdc  hc1   0      dc -0.18
 
 * ----------------------------------------------------------------------
-* Feedback network, eight sampling and two feedback units a side
+* Feedback network with the core's own switch devices
 * ----------------------------------------------------------------------
-xcsp1   xinp  bhp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsp2   xinp  bhp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsp3   xinp  bhp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsp4   xinp  bhp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsp5   xinp  blp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsp6   xinp  blp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsp7   xinp  blp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsp8   xinp  blp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn1   xinn  bhn  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn2   xinn  bhn  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn3   xinn  bhn  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn4   xinn  bhn  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn5   xinn  bln  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn6   xinn  bln  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn7   xinn  bln  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcsn8   xinn  bln  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcfp1   xinp  outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcfp2   xinp  outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcfn1   xinn  outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
-xcfn2   xinn  outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+* Eight sampling units a side, each on its own input switch and its own
+* DAC switch pair, and two feedback units on the feedback-plate switches.
+* Units 0 to 3 take VREFP and 4 to 7 VREFN on the positive side, the
+* opposite on the negative side, so the residue is zero. The input switches
+* are the core's 4 um devices with a plain gate drive, because the booster's
+* floating nodes sent every point of the DC sweep into gmin stepping.
+vinb    vinbs 0  {vcm}
+rinb    vinbs vinb 50
+.subckt ota_input plate vin cks vss
+xsw     vin   cks  plate vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends ota_input
+xip0    bp0 vinb cks 0 ota_input
+xip1    bp1 vinb cks 0 ota_input
+xip2    bp2 vinb cks 0 ota_input
+xip3    bp3 vinb cks 0 ota_input
+xip4    bp4 vinb cks 0 ota_input
+xip5    bp5 vinb cks 0 ota_input
+xip6    bp6 vinb cks 0 ota_input
+xip7    bp7 vinb cks 0 ota_input
+xin0    bn0 vinb cks 0 ota_input
+xin1    bn1 vinb cks 0 ota_input
+xin2    bn2 vinb cks 0 ota_input
+xin3    bn3 vinb cks 0 ota_input
+xin4    bn4 vinb cks 0 ota_input
+xin5    bn5 vinb cks 0 ota_input
+xin6    bn6 vinb cks 0 ota_input
+xin7    bn7 vinb cks 0 ota_input
 
-* Bottom plates, input at VCM while CK2D is low, then the reference
-xbhp1n  bhp   ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbhp1p  bhp   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbhp2n  bhp   ck2d  vrefp 0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbhp2p  bhp   ck2db vrefp vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xblp1n  blp   ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xblp1p  blp   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xblp2n  blp   ck2d  vrefn 0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xblp2p  blp   ck2db vrefn vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbhn1n  bhn   ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbhn1p  bhn   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbhn2n  bhn   ck2d  vrefp 0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbhn2p  bhn   ck2db vrefp vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbln1n  bln   ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbln1p  bln   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbln2n  bln   ck2d  vrefn 0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbln2p  bln   ck2db vrefn vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcsp0   xinp  bp0  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp1   xinp  bp1  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp2   xinp  bp2  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp3   xinp  bp3  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp4   xinp  bp4  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp5   xinp  bp5  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp6   xinp  bp6  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsp7   xinp  bp7  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn0   xinn  bn0  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn1   xinn  bn1  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn2   xinn  bn2  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn3   xinn  bn3  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn4   xinn  bn4  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn5   xinn  bn5  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn6   xinn  bn6  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcsn7   xinn  bn7  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp0   xinp  cfp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfp1   xinp  cfp  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn0   xinn  cfn  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+xcfn1   xinn  cfn  sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+
+* DAC switches, closed while CK2D is high
+.subckt ota_dac_high plate ck2d ck2db vrefp vrefn vdd vss
+xsp     plate ck2db vrefp vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn     plate vss   vrefn vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ota_dac_high
+.subckt ota_dac_low plate ck2d ck2db vrefp vrefn vdd vss
+xsp     plate vdd   vrefp vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsn     plate ck2d  vrefn vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends ota_dac_low
+xdp0    bp0 ck2d ck2db vrefp vrefn vdds 0 ota_dac_high
+xdp1    bp1 ck2d ck2db vrefp vrefn vdds 0 ota_dac_high
+xdp2    bp2 ck2d ck2db vrefp vrefn vdds 0 ota_dac_high
+xdp3    bp3 ck2d ck2db vrefp vrefn vdds 0 ota_dac_high
+xdp4    bp4 ck2d ck2db vrefp vrefn vdds 0 ota_dac_low
+xdp5    bp5 ck2d ck2db vrefp vrefn vdds 0 ota_dac_low
+xdp6    bp6 ck2d ck2db vrefp vrefn vdds 0 ota_dac_low
+xdp7    bp7 ck2d ck2db vrefp vrefn vdds 0 ota_dac_low
+xdn0    bn0 ck2d ck2db vrefp vrefn vdds 0 ota_dac_low
+xdn1    bn1 ck2d ck2db vrefp vrefn vdds 0 ota_dac_low
+xdn2    bn2 ck2d ck2db vrefp vrefn vdds 0 ota_dac_low
+xdn3    bn3 ck2d ck2db vrefp vrefn vdds 0 ota_dac_low
+xdn4    bn4 ck2d ck2db vrefp vrefn vdds 0 ota_dac_high
+xdn5    bn5 ck2d ck2db vrefp vrefn vdds 0 ota_dac_high
+xdn6    bn6 ck2d ck2db vrefp vrefn vdds 0 ota_dac_high
+xdn7    bn7 ck2d ck2db vrefp vrefn vdds 0 ota_dac_high
 
 * Top plates to VCMI on CK1
-xtpn    xinp  ck1   vcmi  0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtpp    xinp  ck1b  vcmi  vdds sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xtnn    xinn  ck1   vcmi  0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtnp    xinn  ck1b  vcmi  vdds sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtpn    xinp  ck1   vcmi  0    sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtpp    xinp  ck1b  vcmi  vdds sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xtnn    xinn  ck1   vcmi  0    sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtnp    xinn  ck1b  vcmi  vdds sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* Feedback plates, in the loop while CK2D is high and at VCM otherwise
+xfpn    cfp   ck2d  outn  0    sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfpp    cfp   ck2db outn  vdds sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfnn    cfn   ck2d  outp  0    sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xfnp    cfn   ck2db outp  vdds sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpn    cfp   ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcpp    cfp   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcnn    cfn   ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcnp    cfn   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Output reset to VCM while CK2D is low
-xrpn    outp  ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrpp    outp  ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrnn    outn  ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrnp    outn  ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpn    outp  ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrpp    outp  ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrnn    outn  ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrnp    outn  ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Next-stage sampler on CK2. A stiff switch keeps the 200 fF load in
 * the loop up to the crossover, so UGF and phase margin are not flattered.
@@ -148,17 +196,17 @@ vgon    gon   0  dc {vcm}
 set wr_singlescale
 
 * ----------------------------------------------------------------------
-* Settled operating point after fifteen warm-up conversions
+* Settled operating point after ten warm-up conversions
 * ----------------------------------------------------------------------
-tran 0.05n 1597n 0 0.2n
-meas tran vsump_tran_v  find v(xinp) at=1596.5n
-meas tran vsumn_tran_v  find v(xinn) at=1596.5n
-meas tran vcmfb_tran_v  find v(cmy)  at=1596.5n
-meas tran voutp_tran    find v(outp) at=1596.5n
-meas tran voutn_tran    find v(outn) at=1596.5n
-meas tran vcmfb_prev    find v(cmy)  at=1496.5n
-meas tran idd_avg       avg  i(vdut) from=1497n to=1597n
-meas tran vdd_v         find v(vddo) at=1596.5n
+tran 0.1n 997n 0 0.5n
+meas tran vsump_tran_v  find v(xinp) at=996.5n
+meas tran vsumn_tran_v  find v(xinn) at=996.5n
+meas tran vcmfb_tran_v  find v(cmy)  at=996.5n
+meas tran voutp_tran    find v(outp) at=996.5n
+meas tran voutn_tran    find v(outn) at=996.5n
+meas tran vcmfb_prev    find v(cmy)  at=896.5n
+meas tran idd_avg       avg  i(vdut) from=897n to=997n
+meas tran vdd_v         find v(vddo) at=996.5n
 let vocm_tran_v = (voutp_tran + voutn_tran)/2
 let vod_tran_mv = 1000*(voutp_tran - voutn_tran)
 let cmfb_drift_mv = 1000*(vcmfb_tran_v - vcmfb_prev)
@@ -301,6 +349,12 @@ print cm_pm_deg cm_fc_mhz cm_gain_db tcph_lo
 * ----------------------------------------------------------------------
 * DC gain over the output swing, differential hold swept
 * ----------------------------------------------------------------------
+* Holds at 1 Mohm for the sweep. At 1 Gohm the floating summing nodes
+* lost the Newton iteration at single points of the sweep at ss, and
+* capacitors are open here, so the value does not enter the gain.
+alter rhp = 1e6
+alter rhn = 1e6
+alter rhc = 1e6
 option reltol=1e-7 vntol=1e-10 abstol=1e-15
 let vlo = $vsd - 2e-3
 let vhi = $vsd + 2e-3
