@@ -36,6 +36,7 @@ build/rtl/controller.sp: rtl/controller.sv rtl/synth.tcl rtl/spice_netlist.tcl
 
 test:
 	tclsh tests/run.tcl
+	tclsh tests/plant_mim.tcl
 
 typ: rtl
 	signoff sim signoff/rumdac.toml typ --corner tt

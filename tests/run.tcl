@@ -8,7 +8,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 
-foreach part {table residue sfdr weights bisect} {
+foreach part {table residue sfdr weights bisect mim} {
     source [file join $root measure $part.tcl]
 }
 
