@@ -13,12 +13,14 @@ proc residue::ideal {vin vref code} {
     return [expr {4.0 * $vin - ($code - 3) * $vref}]
 }
 
-# Worst error in mV, over all rows and over each end code
+# Worst error in mV, over all rows and over each end code, and the mean
+# signed error (the residue offset)
 proc residue::errors {rows} {
     if {[llength $rows] == 0} {
         table::fail "no conversions"
     }
     set worst 0.0
+    set sum 0.0
     set ends [dict create 0 {} 6 {}]
     foreach row $rows {
         set code [dict get $row code]
@@ -26,7 +28,9 @@ proc residue::errors {rows} {
             table::fail "code $code is outside 0 to 6"
         }
         set code [expr {int($code)}]
-        set error [expr {1e3 * abs([dict get $row vres] - [ideal [dict get $row vin] [dict get $row vref] $code])}]
+        set signed [expr {1e3 * ([dict get $row vres] - [ideal [dict get $row vin] [dict get $row vref] $code])}]
+        set sum [expr {$sum + $signed}]
+        set error [expr {abs($signed)}]
         if {$error > $worst} {
             set worst $error
         }
@@ -37,7 +41,8 @@ proc residue::errors {rows} {
             }
         }
     }
-    return [dict create all $worst code0 [dict get $ends 0] code6 [dict get $ends 6]]
+    set offset [expr {$sum / [llength $rows]}]
+    return [dict create all $worst code0 [dict get $ends 0] code6 [dict get $ends 6] offset $offset]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -50,6 +55,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         set result [residue::errors $rows]
         table::figure conversions [llength $rows] %d
         table::figure ${prefix}residue_error_mv [dict get $result all]
+        table::figure ${prefix}residue_offset_mv [dict get $result offset]
         foreach end {code0 code6} {
             if {[dict get $result $end] ne ""} {
                 table::figure ${prefix}residue_error_${end}_mv [dict get $result $end]

@@ -34,6 +34,12 @@ case residue_worst_either_order {
     expr {[near [dict get $small_first all] 3.0 1e-9] && [near [dict get $large_first all] 3.0 1e-9]}
 }
 
+case residue_offset_signed {
+    # errors of +3, -1 and +4 mV, one at each sign of m, mean +2 mV
+    set result [residue::errors [rows {0.1 0.8 4 -0.397  0.3 0.8 5 -0.401  -0.3 0.8 1 0.404}]]
+    expr {[near [dict get $result offset] 2.0 1e-9] && [near [dict get $result all] 4.0 1e-9]}
+}
+
 case residue_end_codes {
     set result [residue::errors [rows {-0.79 0.8 0 -0.758  0.79 0.8 6 0.765  0.0 0.8 3 0.0}]]
     expr {[near [dict get $result code0 ] 2.0 1e-9] && [near [dict get $result code6] 5.0 1e-9]
