@@ -15,7 +15,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAP         ?= 3
 
-.PHONY: all rtl test typ testmode layout check clean
+.PHONY: all rtl test typ testmode layout check crossed mismatch clean
 
 all: rtl
 
@@ -61,12 +61,34 @@ layout:
 # Sign-off
 # ----------------------------------------------------------------------
 
-check: rtl test
-	@status=0; for config in $(CONFIGS); do \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
+# The configurations run side by side, each into its own log
+check: rtl test layout
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/check.$$name.log 2>&1; echo $$? > build/check.$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; cat build/check.$$name.log; \
+	    [ "$$(cat build/check.$$name.status)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------
+# Recorded runs outside CI
+# ----------------------------------------------------------------------
+
+CROSSED_BENCHES := ota startup stage subadc
+CROSSED_CORNERS := ss_cold ff_hot_lv ss_rc_low ff_rc_high
+
+crossed: rtl layout
+	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
+	    signoff sim corners/crossed.toml $$bench --corner $$corner \
+	        --out build/signoff/crossed.$$bench.$$corner || status=1; \
+	done; done; exit $$status
+
+mismatch: rtl layout
+	signoff sim corners/mismatch.toml stage --corner tt --samples 5 --out build/signoff/mismatch
 
 clean:
 	rm -rf build

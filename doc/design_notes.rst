@@ -117,6 +117,17 @@ These cost runs but were not faults of the circuit.
   73.0 dBc at reltol 1e-4, so the spurs were numerical. The bench sets 1e-4,
   and at that tolerance the ss_cold run did not finish within the tool's 30
   minutes in sign-off run 2. The bench now has 90 minutes.
+* With the core's lvt top-plate switches and its feedback-plate switches in
+  the ota bench, the DC gain sweep lost the Newton iteration at single
+  points at ss (``Timestep too small`` at one hold voltage, and a false
+  solution with zero output at another). The summing nodes are held through
+  1 Gohm, which is comparable to the switch leakage at 105 C. The holds drop
+  to 1 Mohm for the sweep only, where capacitors are open and the hold value
+  does not enter the gain. The sweep then gave 61.9 dB at ss.
+* Under the ``ngbehavior=hsa`` mode that the sign-off tool sets for the kit,
+  the same sweep went into gmin stepping at most of its 1,001 points and
+  took 186 s, against 2 s without that mode. With the 1 Mohm holds the ota
+  bench runs in 20 to 160 s a corner.
 
 3. Limits Still Missed
 ======================
