@@ -2,9 +2,6 @@
 * mdac_core.sp   2.5-bit MDAC: capacitor array, switches and OTA
 * ----------------------------------------------------------------------
 
-* Estimated wire loads a net, until the core is drawn
-.param cw_sum=4f cw_out=10f cw_plate=1f
-
 * ----------------------------------------------------------------------
 * Gates for the switch drivers
 * ----------------------------------------------------------------------
@@ -50,8 +47,6 @@ xswpp      bp gpp vrefp vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58
 xswpn      bp gpn vrefn vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; VREFN is VDD/2-0.4, so NMOS alone
 xswnp      bn gnp vrefp vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xswnn      bn gnn vrefn vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cbp     bp vss {cw_plate}
-cbn     bn vss {cw_plate}
 .ends mdac_dac_unit
 
 * ----------------------------------------------------------------------
@@ -137,11 +132,4 @@ xdac7   d7 ck2d_s ck2d_b bp7 bn7 vrefp vrefn vdd vss mdac_dac_unit
 xota    sumn sump vresp vresn cmfb ibias vdd vss ota
 xcmfb   vresp vresn cmfb vcm ck1 ck2 ibias vdd vss cmfb
 
-* Wire loads
-csump   sump vss {cw_sum}
-csumn   sumn vss {cw_sum}
-ccfop   cfop vss {cw_plate}
-ccfon   cfon vss {cw_plate}
-coutp   vresp vss {cw_out}
-coutn   vresn vss {cw_out}
 .ends mdac_core
