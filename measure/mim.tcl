@@ -66,15 +66,21 @@ proc mim::unit_of {top bottom} {
     return ""
 }
 
-# Coupling nets of each unit, whose wiring capacitance adds to its MIM
-proc mim::coupled {unit} {
+# Wiring couplings of each unit to the summing nodes, with their signs. A
+# unit's two plates move in opposite directions, so its plate on the other
+# side couples into this side's summing node with the opposite sign.
+proc mim::couplings {unit} {
+    set index [string index $unit 1]
     switch -glob -- $unit {
-        p* { return [list sump bp[string index $unit 1]] }
-        n* { return [list sumn bn[string index $unit 1]] }
+        fp { return {{sump cfop 1} {sump vresp 1} {sump cfon -1} {sump vresn -1}} }
+        fn { return {{sumn cfon 1} {sumn vresn 1} {sumn cfop -1} {sumn vresp -1}} }
+        p* { return [list [list sump bp$index 1] [list sump bn$index -1]] }
+        n* { return [list [list sumn bn$index 1] [list sumn bp$index -1]] }
     }
 }
 
-# Every unit: its MIM instance names and its wiring coupling in farads
+# Every unit: its MIM instance names and its signed wiring coupling in
+# farads
 proc mim::units {text {cell mdac_core}} {
     variable model
     set units [dict create]
@@ -110,10 +116,12 @@ proc mim::units {text {cell mdac_core}} {
             set pair [lsort [lrange $words 1 2]]
             set farads [number [lindex $words 3]]
             foreach unit [dict keys $units] {
-                set nets [coupled $unit]
-                if {$nets ne "" && [lsort $nets] eq $pair} {
-                    dict with units $unit {
-                        set coupling [expr {$coupling + $farads}]
+                foreach term [couplings $unit] {
+                    lassign $term first second sign
+                    if {[lsort [list $first $second]] eq $pair} {
+                        dict with units $unit {
+                            set coupling [expr {$coupling + $sign * $farads}]
+                        }
                     }
                 }
             }

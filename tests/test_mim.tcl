@@ -18,14 +18,16 @@ case mim_schematic {
           && [dict get $units p3 coupling] == 0.0}
 }
 
-# Extracted form: renumbered, out of order, couplings in both node orders
+# Extracted form: renumbered, out of order, couplings in both node orders,
+# the other side's plate and output counted against the unit
 case mim_extracted {
     set units [mim::units [read_case mim_extracted.sp]]
     expr {[dict get $units p3 instances] eq "x7"
           && [dict get $units n3 instances] eq "x12"
           && [dict get $units fn instances] eq "x1 x19"
-          && [near [dict get $units p3 coupling] 0.42e-15 1e-21]
+          && [near [dict get $units p3 coupling] 0.37e-15 1e-21]
           && [near [dict get $units n3 coupling] 0.35e-15 1e-21]
+          && [near [dict get $units fp coupling] 1.0e-15 1e-21]
           && [dict get $units p0 coupling] == 0.0}
 }
 

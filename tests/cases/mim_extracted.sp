@@ -29,4 +29,7 @@ c2 sump bp3 0.30f
 c3 bp3 sump 0.12f
 c4 sumn bn3 3.5e-16
 c5 bp3 vss 2.1f
+c6 bn3 sump 0.05f
+c7 sump cfop 1.5f
+c8 vresn sump 0.5f
 .ends mdac_core
