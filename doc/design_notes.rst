@@ -97,6 +97,36 @@ that showed them.
   own charge injection (9 mV at tt). The residue rows read the outputs 0.2 ns
   before CK2 falls, and the injection is printed apart as ``sample_kick_mv``.
 
+1.5 Drawn MDAC core
+-------------------
+
+Each failure below was met while ``layout/mdac.tcl`` was written, in Magic's
+full DRC, netgen LVS or the extracted netlist.
+
+* Guard rings of different heights overlapped their contacts across
+  subcells. The rings now sit 0.3 um apart, which still merges the n-wells.
+* A MIM unit needs 1.34 um to unrelated metal3 (capm.11), which the
+  neighbouring unit's tab broke. The columns are 1.2 um further apart.
+* via4 is not allowed over the capacitor contact, so the top plates leave
+  on metal4 stubs to lines in the gaps between rows, not on metal5.
+* The metal3 pad at each via2 and via3 stack was below the minimum area. It
+  is a 0.5 um square. Via2 pads stuck out of 0.30 um metal3 tracks, which
+  are now 0.33 um wide.
+* A stale ``mdac_core.mag`` from an earlier run was loaded and drawn over.
+  The script empties ``build/layout`` first.
+* With a sump and a sumn line in every gap of the array the two summing
+  nodes coupled 22.5 fF. Each gap now holds one line, alternating between
+  the nodes, and the coupling is 5.4 fF.
+* The CMFB control track ran beside vresp (8.7 fF against 1.2 fF to vresn),
+  so the common-mode loop followed the differential output and the core
+  bench at tt swung 0.707 V and 0.822 V on the two outputs. The track lies
+  between the two outputs now (5.8 and 3.7 fF), and the swings are 0.741 V
+  and 0.771 V.
+* Netgen keeps shorted dummy MIM units, so the script's own LVS drops MIMs
+  whose two plates are on one net before matching, as the sign-off tool's
+  LVS does. Netgen also reads no inline ``;`` or ``$`` comments, so the
+  script strips them from its copy of the schematic.
+
 2. Bench and Tool Failures
 ==========================
 
