@@ -15,7 +15,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAP         ?= 3
 
-.PHONY: all rtl test typ testmode layout check crossed mismatch clean
+.PHONY: all rtl test typ testmode layout check crossed mismatch skew clean
 
 all: rtl
 
@@ -89,6 +89,9 @@ crossed: rtl layout
 
 mismatch: rtl layout
 	signoff sim corners/mismatch.toml stage --corner tt --samples 5 --out build/signoff/mismatch
+
+skew: rtl layout
+	signoff sim corners/review.toml skew --corner tt --at skew=-2e-10,0,2e-10 --out build/signoff/skew
 
 clean:
 	rm -rf build

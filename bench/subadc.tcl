@@ -3,8 +3,10 @@
 # ----------------------------------------------------------------------
 # Run by signoff as a command bench, once a corner and mismatch sample. One
 # ngspice session holds the sample's mismatch, and every bisection step
-# changes only parameters (alterparam and reset), so each step sees the
-# same devices.
+# only alters the offset sources and runs the transient again from zero,
+# so each step sees the same devices. The latches are read 20 ns after CK2
+# rises, and each step stops there. The largest time step is 2 ns, so the
+# flat parts of each conversion cost a few points.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 foreach part {table bisect decision} {
@@ -14,6 +16,9 @@ foreach part {table bisect decision} {
 # Seven halvings from +-64 mV leave 1 mV
 set steps 7
 set span  0.064
+
+# Start of the ramp in conversion 2 (ts2 - lead of subadc_env.sp)
+set ramp_start 226e-9
 
 # ----------------------------------------------------------------------
 # ngspice session
@@ -63,25 +68,34 @@ proc session_values {lines tag count} {
     table::fail "ngspice printed no line $tag"
 }
 
+# The core must come from the sign-off netlist, extracted once drawn
+proc netlist_defines {path cell} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return [regexp -nocase -line "^\\s*\\.subckt\\s+$cell\\s" $text]
+}
+
 # ----------------------------------------------------------------------
 # One step: six held and six ramped offsets, twelve decisions
 # ----------------------------------------------------------------------
 
 proc run_step {offsets} {
-    global session held
+    global session held ramp_start
     set commands {}
-    foreach value [lrange $offsets 0 5] index {0 1 2 3 4 5} {
-        lappend commands "alterparam xd$index=$value"
+    foreach held_offset [lrange $offsets 0 5] ramp_offset [lrange $offsets 6 11] index {0 1 2 3 4 5} {
+        foreach side {p n} sign {1 -1} {
+            set before [expr {$sign * $held_offset / 2.0}]
+            set after [expr {$sign * $ramp_offset / 2.0}]
+            lappend commands "alter @vofs${index}${side}\[pwl\] = \[ 0 $before $ramp_start $before [expr {$ramp_start + 0.1e-9}] $after \]"
+        }
     }
-    foreach value [lrange $offsets 6 11] index {0 1 2 3 4 5} {
-        lappend commands "alterparam xr$index=$value"
-    }
-    lappend commands reset "tran 0.1n 301n"
+    lappend commands "tran 0.1n 270n 0 2n"
     lappend commands "unlet d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 vdd_v hdc hramp"
     lappend commands "meas tran vdd_v find v(vdd) at=1n"
     foreach index {0 1 2 3 4 5} {
-        lappend commands "meas tran d$index find v(o$index) at=197n"
-        lappend commands "meas tran r$index find v(o$index) at=297n"
+        lappend commands "meas tran d$index find v(o$index) at=169n"
+        lappend commands "meas tran r$index find v(o$index) at=269n"
     }
     lappend commands "let plates_p = (v(bp0)+v(bp1)+v(bp2)+v(bp3)+v(bp4)+v(bp5)+v(bp6)+v(bp7))/8"
     lappend commands "let plates_n = (v(bn0)+v(bn1)+v(bn2)+v(bn3)+v(bn4)+v(bn5)+v(bn6)+v(bn7))/8"
@@ -118,11 +132,13 @@ table::main {
     puts $channel "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa"
     close $channel
 
+    if {![netlist_defines $::env(SIGNOFF_NETLIST) mdac_core]} {
+        table::fail "the sign-off netlist holds no mdac_core: list it in the bench's cell"
+    }
     set channel [open subadc_run.sp w]
     puts $channel "subadc: comparator trip points by bisection"
     puts $channel ".include $::env(SIGNOFF_HEADER)"
     puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel ".include [file join $root netlist mdac_core.sp]"
     puts $channel ".include [file join $root bench timing_10m.sp]"
     puts $channel ".include [file join $root bench subadc_env.sp]"
     puts $channel ".end"

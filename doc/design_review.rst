@@ -49,13 +49,14 @@ names.
      - CK2D falls 1 ns after CK2, and the benches load the stage with a
        200 fF sampler a side clocked by CK2 through its own buffer.
      - ``settle``, ``stage`` and ``typ`` read the residue on that sampler.
-       The run that skews CK2D by 200 ps has not been made yet.
+       ``make skew`` moves CK2D by 200 ps each way (finding F4).
    * - R4
      - The sfdr bench held no sample taken at CK1 fall.
      - Serious
      - The bench reads the held voltage across the units between CKS fall and
        CK2D rise, with the MDAC core in place.
-     - ``sfdr``. The run that moves CKS alone by 0.5 ns has not been made yet.
+     - ``sfdr``, and ``make cks``, which moves CKS alone by 0.5 ns (finding
+       F4).
    * - R5
      - The settling budget did not close at ss, where a MIM unit is 57.9 fF
        and the load 434 fF.
@@ -96,8 +97,10 @@ names.
      - Settling and weights are specified on the extracted core, where the
        schematic gives every ratio exactly 1/8.
      - Serious
-     - ``signoff/mdac_core.toml`` of kind analog, once the core is drawn.
-     - Not built yet, listed in ``signoff/pending``.
+     - ``signoff/mdac_core.toml`` of kind analog runs the core row on the
+       extracted core, and the stage benches simulate it too.
+     - ``core`` at every corner, and ``settle``, ``settle20`` and
+       ``weights`` on the extracted netlist (finding F8).
    * - S1
      - The calibration bench could take the model's capacitor values from
        block simulations with their own mismatch draws, so the model's unit 3
