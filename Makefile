@@ -83,7 +83,7 @@ CROSSED_CORNERS := ss_cold ff_hot_lv ss_rc_low ff_rc_high
 
 crossed: rtl layout
 	@status=0; for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED_CORNERS); do \
-	    signoff sim corners/crossed.toml $$bench --corner $$corner \
+	    signoff sim corners/crossed.toml $$bench --corner $$corner --samples 2 \
 	        --out build/signoff/crossed.$$bench.$$corner || status=1; \
 	done; done; exit $$status
 
