@@ -187,10 +187,11 @@ proc capacitor {channel x yrow size top bottom} {
 # subcells must not overlap, and their n-wells still merge at that gap.
 set group_gap   2.5
 set ring_gap    0.47
+set body_tie    0.6
 set track_pitch 1.0
 
 proc row {channel x yrow groups} {
-    global drops group_gap ring_gap
+    global drops group_gap ring_gap group_ends body_tie
     foreach group $groups {
         set model [lindex $group 0 0]
         set start $x
@@ -202,9 +203,10 @@ proc row {channel x yrow groups} {
                 set x [expr {[mosfet $channel $x $yrow {*}$device] + $ring_gap}]
             }
         }
+        lappend group_ends($channel) [list $start $x]
         if {$model ne "mim"} {
             # Body rail along the ring bottoms, tied at the group's end
-            set xb [expr {$x + 0.6}]
+            set xb [expr {$x + $body_tie}]
             hline m1 $yrow $start [expr {$xb + 0.13}] 0.23
             via1 $xb $yrow
             lappend drops($channel) [list [body_net $model] $xb $yrow m2]
@@ -222,45 +224,68 @@ proc track_key {net} {
     return $net
 }
 
-# Keys in first go at the bottom in that order; "-" leaves a track empty
+# A drop may name its own key as a fifth item
+proc drop_key {drop} {
+    if {[llength $drop] > 4} {return [lindex $drop 4]}
+    return [track_key [lindex $drop 0]]
+}
+
+# Keys in first go at the bottom in that order, keys listed together share
+# one track, and "-" leaves a track empty
 proc plan_channel {channel ybottom {extra {}} {first {}}} {
     global drops tracks track_y track_pitch channel_top
     set keys {}
-    foreach drop $drops($channel) {lappend keys [track_key [lindex $drop 0]]}
+    foreach drop $drops($channel) {lappend keys [drop_key $drop]}
     foreach net $extra {lappend keys [track_key $net]}
-    set tracks($channel) $first
+    set slots $first
     foreach key $keys {
-        if {$key ni $tracks($channel)} {lappend tracks($channel) $key}
+        if {$key ni [concat {*}$slots]} {lappend slots $key}
     }
+    set tracks($channel) {}
     set y [expr {$ybottom + 0.6}]
-    foreach key $tracks($channel) {
-        set track_y($channel,$key) $y
+    foreach slot $slots {
+        foreach key $slot {
+            set track_y($channel,$key) $y
+            lappend tracks($channel) $key
+        }
         set y [expr {$y + $track_pitch}]
     }
     set channel_top($channel) [expr {$y - $track_pitch + 0.6}]
     return $channel_top($channel)
 }
 
+# A jog drop {net x other jog key} joins the net's track of key to its
+# track of other with a metal2 step at x
 proc route_channel {channel} {
     global drops track_y trunk_x track_end
     array unset span
     foreach drop $drops($channel) {
         lassign $drop net x y layer
-        set yt $track_y($channel,[track_key $net])
+        set key [drop_key $drop]
+        set yt $track_y($channel,$key)
         switch $layer {
-            m2 {vline m2 $x $y $yt 0.2; via2 $x $yt}
-            m4 {vline m4 $x $y $yt 0.3; via3 $x $yt}
+            m2  {vline m2 $x $y $yt 0.2; via2 $x $yt}
+            m4  {vline m4 $x $y $yt 0.3; via3 $x $yt}
+            jog {
+                set yj $track_y($channel,$y)
+                vline m2 $x $yt $yj 0.2
+                via2 $x $yt
+                via2 $x $yj
+                lappend span([list $net $y]) $x
+            }
         }
-        lappend span($net) $x
+        lappend span([list $net $key]) $x
     }
-    foreach net [array names span] {
-        set xs $span($net)
-        if {[info exists trunk_x($net)]} {lappend xs $trunk_x($net)}
-        set yt $track_y($channel,[track_key $net])
+    foreach name [array names span] {
+        lassign $name net key
+        set xs $span($name)
+        set main [expr {$key eq [track_key $net]}]
+        if {$main && [info exists trunk_x($net)]} {lappend xs $trunk_x($net)}
+        set yt $track_y($channel,$key)
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         hline m3 $yt $x1 $x2 0.33
-        set track_end($net) [list $x1 $yt]
+        if {$main} {set track_end($net) [list $x1 $yt]}
         if {$x2 - $x1 < 0.8} {hline m3 $yt $x1 [expr {$x1 + 0.8}] 0.33}
     }
 }
@@ -316,19 +341,24 @@ plan_channel dac [expr {$row_top(dac) + 0.6}] {cfop cfon}
 # Capacitor array
 # ----------------------------------------------------------------------
 # Four rows of five units around a common centroid, in a ring of dummies
-# whose plates are shorted to vss. P and N are sampling units of the two
-# sides, F and G their feedback units. Each unit's bottom plate leaves on
-# metal2 from a via in its own metal3 tab, at an offset set by its row,
-# so every unit sees the same wiring over its plates. Top plates reach a
-# metal4 line in the gap above or below their row: sump lines lie in gaps
-# 1 and 3, sumn lines in gaps 0, 2 and 4, so each active unit has one
-# line of each node beside it and the two nodes never run side by side.
+# whose plates are shorted to vss. Pk and Nk are the two halves of
+# sampling unit k, F and G the feedback units. Each unit's bottom plate
+# leaves on metal2 from a via in its own metal3 tab, at an offset set by
+# its row, so every unit sees the same wiring over its plates. Top plates
+# reach a metal4 line in the gap above or below their row: sump lines lie
+# in gaps 1 and 3, sumn lines in gaps 0, 2 and 4, so each active unit has
+# one line of each node beside it and the two nodes never run side by side.
+#
+# A tab also couples about 0.14 fF into the summing node of the unit to
+# its right. Each unit's halves are placed so that this term cancels in
+# the unit's signed coupling, and F and G cancel it between them, so the
+# wiring adds the same to every unit and each side's gain stays at 4.
 
 set pattern {
-    {P N P N P}
-    {N F P G N}
-    {N G P F N}
-    {P N P N P}
+    {P0 N0 N1 P1 P2}
+    {N4 F  P3 G  N2}
+    {N3 G  P4 F  N7}
+    {P5 P6 N6 N5 P7}
 }
 set unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.85 l 4.85]
 lassign [fixed_box $unit] plate_left plate_bottom - plate_top
@@ -360,8 +390,6 @@ proc plate_wire {net xw yc yexit} {
     lappend drops(dac) [list $net $xw $yexit m4]
 }
 
-set count(P) 0
-set count(N) 0
 for {set row 0} {$row < 6} {incr row} {
     for {set column 0} {$column < 7} {incr column} {
         lassign [unit_center $row $column] xc yc
@@ -381,11 +409,12 @@ for {set row 0} {$row < 6} {incr row} {
             }
             continue
         }
-        switch [lindex $pattern [expr {$row - 1}] [expr {$column - 1}]] {
-            P {set net bp$count(P); incr count(P); set node sump}
-            N {set net bn$count(N); incr count(N); set node sumn}
-            F {set net cfop; set node sump}
-            G {set net cfon; set node sumn}
+        set name [lindex $pattern [expr {$row - 1}] [expr {$column - 1}]]
+        switch -glob $name {
+            P* {set net bp[string index $name 1]; set node sump}
+            N* {set net bn[string index $name 1]; set node sumn}
+            F  {set net cfop; set node sump}
+            G  {set net cfon; set node sumn}
         }
         set side [expr {($row % 2 == 1) == ($node eq "sump") ? 1 : -1}]
         set xw [expr {$xc + $plate_right + 0.35 + ($row - 1) * $wire_pitch}]
@@ -503,16 +532,58 @@ set row4 [list \
         [list $pl 0.42 0.35 c_btn c_ck2b cmfb] [list $pl 0.42 0.35 c_tpn c_ck2b vresn] \
         [list $pl 0.42 0.35 c_btn c_ck1b c_vref] [list $pl 0.42 0.35 c_tpn c_ck1b vcm]]]
 
-# Bottom tracks mirrored between the two sides. The summing nodes lie
-# between quiet nets, and the CMFB's sensing node equally far from both
-# outputs so that no differential signal reaches the common-mode loop.
-set first(row1) {vss - sump - vcmi - sumn - vdd}
+# The input pair's gates take tracks of their own, so that the switches'
+# summing drops of both sides rise equally far beside their ck1_b and
+# ck1_s drops to the one bottom track that sump and sumn share. Each
+# side's two tracks are joined midway between a body tie and the pair
+# group's outermost drop, clear of every clock drop.
+proc pair_tracks {} {
+    global drops group_ends group_gap body_tie
+    foreach bounds $group_ends(row1) {
+        lassign $bounds start end
+        set inside {}
+        set nets {}
+        foreach drop $drops(row1) {
+            lassign $drop net x
+            if {$x >= $start && $x <= $end} {
+                lappend inside $x
+                lappend nets $net
+            }
+        }
+        if {"tail" in $nets} break
+    }
+
+    set drops(row1) [lmap drop $drops(row1) {
+        lassign $drop net x
+        if {$net in {sump sumn} && $x >= $start && $x <= $end} {lappend drop ${net}_gate}
+        set drop
+    }]
+
+    set left_tie  [expr {$start - $group_gap + $body_tie}]
+    set right_tie [expr {$end + $body_tie}]
+    set left_jog  [expr {([tcl::mathfunc::min {*}$inside] + $left_tie) / 2.0}]
+    set right_jog [expr {([tcl::mathfunc::max {*}$inside] + $right_tie) / 2.0}]
+    lappend drops(row1) [list sump $left_jog sump_gate jog sump]
+    lappend drops(row1) [list sumn $right_jog sumn_gate jog sumn]
+}
+
+# Bottom tracks. In row1 the summing tracks come first and the clocks
+# last, and sump takes the upper pair track, under vcmi, which partly
+# makes up for the third array line of sumn. In row2 and row3 the
+# feedback plates lie between DC tracks, more than 8 um below the CK1
+# clocks. The CMFB's sensing node lies equally far from both outputs so
+# that no differential signal reaches the common-mode loop.
+set first(row1) {{sump sumn} sumn_gate sump_gate vcmi vss vdd ibias tail
+                 foldn foldp ck1_s ck1_b}
+set first(row2) {vss cfop vcm cfon ibias}
+set first(row3) {vdd cfop vcm cfon vbp}
 set first(row4) {c_btp c_tpp vresp - cmfb - vresn c_tpn c_btn -}
 
 set y [expr {$array_top + 2.0}]
 foreach channel {row1 row2 row3 row4} {
     row $channel 5.0 $y [set $channel]
     if {$channel eq "row1"} {
+        pair_tracks
         foreach net {sump sumn} {
             lassign $sum_start($net) x ys
             lappend drops(row1) [list $net $x $ys m4]
@@ -526,23 +597,37 @@ foreach channel {row1 row2 row3 row4} {
 # Trunks
 # ----------------------------------------------------------------------
 # Every net with tracks in more than one channel gets a vertical metal4
-# trunk right of the array.
+# trunk right of the array, in the order below. The trunks start 10 um
+# right of row1, outside Magic's 8 um coupling halo around the summing
+# wiring, because a trunk beside one summing node alone sets the two
+# sides' gains apart. The feedback plates sit between DC trunks, more than
+# 8 um from the CK1 clocks, because a CK1 edge on one feedback plate alone
+# leaks through the opening top-plate switches into one summing node and
+# shows as a residue offset.
 
 set channels {dac row1 row2 row3 row4}
-set trunk_nets {}
+set trunk_order {vss cfop vcm cfon vdd vresp ibias vresn vbp vbcp vbcn
+                 cmfb foldp foldn ck2d ck2d_b ck2d_s ck1 ck1_b ck1_s}
 foreach channel $channels {
     foreach drop $drops($channel) {
         set net [lindex $drop 0]
         if {$net eq [track_key $net]} {lappend seen($net) $channel}
     }
 }
-set x [expr {$array_right + 3.0}]
+
+set trunk_nets {}
 foreach net [lsort [array names seen]] {
     if {[llength [lsort -unique $seen($net)]] > 1} {
-        set trunk_x($net) $x
-        set x [expr {$x + 0.8}]
+        if {$net ni $trunk_order} {error "net $net has no place in trunk_order"}
         lappend trunk_nets $net
     }
+}
+lassign [lindex $group_ends(row1) end] - row1_end
+set x [expr {max($array_right, $row1_end) + 10.0}]
+foreach net $trunk_order {
+    if {$net ni $trunk_nets} continue
+    set trunk_x($net) $x
+    set x [expr {$x + 0.8}]
 }
 
 foreach channel $channels {route_channel $channel}
