@@ -160,10 +160,10 @@ xfpn    cfp   ck2d  outn  0    sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as
 xfpp    cfp   ck2db outn  vdds sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xfnn    cfn   ck2d  outp  0    sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfnp    cfn   ck2db outp  vdds sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcpn    cfp   ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcpp    cfp   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcnn    cfn   ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcnp    cfn   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcpn    cfp   ck2db vcm   0    sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcpp    cfp   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcnn    cfn   ck2db vcm   0    sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcnp    cfn   ck2d  vcm   vdds sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Output reset to VCM while CK2D is low
 xrpn    outp  ck2db vcm   0    sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -489,7 +489,7 @@ set row2 [list \
         [fingers {0 1 1 0 0 1 1 0} [list $n 6 1 sinkp cmfb vss] [list $n 6 1 sinkn cmfb vss]] \
         [fingers {0 1 1 0} [list $n 6 0.5 vresp vbcn sinkp] [list $n 6 0.5 vresn vbcn sinkn]] \
         [list [list $n 4 0.15 vresp ck2d_b vcm] [list $n 4 0.15 vresn ck2d_b vcm] \
-              [list $n 2 0.15 cfop ck2d_b vcm] [list $n 2 0.15 cfon ck2d_b vcm] \
+              [list $nl 5 0.15 cfop ck2d_b vcm] [list $nl 5 0.15 cfon ck2d_b vcm] \
               [list $n 2 0.15 ck1_b ck1 vss] [list $n 2 0.15 ck1_s ck1_b vss] \
               [list $n 2 0.15 ck2d_b ck2d vss] [list $n 2 0.15 ck2d_s ck2d_b vss]]] \
     [fingers {0 1 1 0} [list $nl 5 0.15 cfop ck2d_s vresp] [list $nl 5 0.15 cfon ck2d_s vresn]]]
@@ -506,7 +506,7 @@ set row3 [list \
         [lrepeat 2 [list $p 8 1 vbcn vbp vdd]] \
         [list [list $p 4 0.15 vresp ck2d_s vcm] [list $p 4 0.15 vresp ck2d_s vcm] \
               [list $p 4 0.15 vresn ck2d_s vcm] [list $p 4 0.15 vresn ck2d_s vcm] \
-              [list $p 4 0.15 cfop ck2d_s vcm] [list $p 4 0.15 cfon ck2d_s vcm] \
+              [list $pl 10 0.35 cfop ck2d_s vcm] [list $pl 10 0.35 cfon ck2d_s vcm] \
               [list $p 4 0.15 ck1_b ck1 vdd] [list $p 4 0.15 ck1_s ck1_b vdd] \
               [list $p 4 0.15 ck2d_b ck2d vdd] [list $p 4 0.15 ck2d_s ck2d_b vdd]]] \
     [fingers {0 1 1 0} [list $pl 10 0.35 cfop ck2d_b vresp] [list $pl 10 0.35 cfon ck2d_b vresn]]]

@@ -111,10 +111,10 @@ xfbn_p     cfop ck2d_s vresp vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 
 xfbp_p     cfop ck2d_b vresp vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; carries the top of the swing
 xfbn_n     cfon ck2d_s vresn vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xfbp_n     cfon ck2d_b vresn vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcrn_p     cfop ck2d_b vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; carries only Cf's tracking current, 0.2 ns to VCM
-xcrp_p     cfop ck2d_s vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcrn_n     cfon ck2d_b vcm vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrp_n     cfon ck2d_s vcm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcrn_p     cfop ck2d_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58   ; lvt, because standard devices at VCM barely conduct at ss_cold and left 4% of the last residue on 200 fF
+xcrp_p     cfop ck2d_s vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; lvt at its least length
+xcrn_n     cfon ck2d_b vcm vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcrp_n     cfon ck2d_s vcm vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * DAC units
 xdac0   d0 ck2d_s ck2d_b bp0 bn0 vrefp vrefn vdd vss mdac_dac_unit
