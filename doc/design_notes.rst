@@ -96,8 +96,38 @@ that showed them.
 * The residue read on the bench's next-stage sampler carried that sampler's
   own charge injection (9 mV at tt). The residue rows read the outputs 0.2 ns
   before CK2 falls, and the injection is printed apart as ``sample_kick_mv``.
+* The charge frozen on Cf at CK1 fall carried the OTA's output in reset.
+  While the units track, the OTA is open loop with the top-plate switches'
+  slope-dependent drop on its inputs, and it pulled its outputs off VCM
+  through the output reset switches (43 mV at the fundamental and 56.6 dBc
+  in that charge term at ss_cold). Cf's output plates (cfop, cfon) are now
+  held at VCM by their own switches while CK2D is low, and join the outputs
+  through lvt transmission gates only while CK2D is high. The sampled charge
+  no longer depends on the OTA.
+* On the extracted core at ss_cold the stage read 31.3 mV of residue error,
+  about 4% of the previous conversion's residue. The standard-Vt switches
+  that reset the feedback plates to VCM barely conduct at VCM at ss_cold,
+  and the drawn plates carry about 100 fF of wiring beside Cf, so the reset
+  did not finish within CK1. The resets are lvt devices of 5 um and 10 um
+  now, and the stage reads 3.1 mV there.
+* With the extracted core the output common mode five conversions after
+  power-up reads 19.9 mV at ss against 0.4 mV on the schematic, within the
+  20 mV row by 0.07 mV. The CMFB control node carries 71.5 fF of wiring
+  beside its 10 fF sensing capacitors, so each period removes less of the
+  common-mode error than on the schematic. Not mended yet: a shorter
+  control-node route or a larger switched capacitor would restore the margin.
 
-1.5 Drawn MDAC core
+1.5 Next-stage sampler of the benches
+-------------------------------------
+
+* The benches' sampler, a standard-Vt gate of 2 and 4 um, left 49.4 mV
+  between the held sample and the output at ss_cold, because it stopped
+  tracking there (6.7 mV behind after 45 ns at +0.2 V a side) and kept the
+  200 fF load away from the OTA at tt (about 4.7 kohm near mid-scale). It is
+  a bootstrapped lvt NMOS of 4 um with its own booster now, 140 to 310 ohm
+  over the corners, and its kick is 1 to 5 mV at every corner.
+
+1.6 Drawn MDAC core
 -------------------
 
 Each failure below was met while ``layout/mdac.tcl`` was written, in Magic's
@@ -122,6 +152,20 @@ full DRC, netgen LVS or the extracted netlist.
   bench at tt swung 0.707 V and 0.822 V on the two outputs. The track lies
   between the two outputs now (5.8 and 3.7 fF), and the swings are 0.741 V
   and 0.771 V.
+* On the first drawing the stage read 12.4 mV of residue error at tt on the
+  extracted core, against 4.3 mV on the schematic. The trunks started
+  3.3 um from the sumn line, so cfon coupled 7.1 fF to sumn against 5.55 fF
+  from cfop to sump, and the negative side's residue gain was 1.4% low. The
+  trunks now start 10 um from the row, outside the side-coupling halo.
+* Each unit's tab coupled about 0.14 fF into the summing node of its right
+  neighbour, which spread the units' couplings from 2.39 to 2.71 fF. The
+  array's pattern is chosen so that the term cancels in every unit, and the
+  couplings lie within 2.53 to 2.56 fF.
+* The ck1_b and ck1_s tracks coupled unequally into the two summing nodes,
+  and the cfon track ran beside ck1_b, so the clock-1 fall kicked one
+  feedback plate and left about -12.6 mV of residue offset. The summing
+  nodes share one row track, and the feedback-plate tracks lie more than
+  8 um from the clock-1 tracks. The stage reads 3.1 mV at tt.
 * Netgen keeps shorted dummy MIM units, so the script's own LVS drops MIMs
   whose two plates are on one net before matching, as the sign-off tool's
   LVS does. Netgen also reads no inline ``;`` or ``$`` comments, so the
@@ -147,6 +191,21 @@ These cost runs but were not faults of the circuit.
   73.0 dBc at reltol 1e-4, so the spurs were numerical. The bench sets 1e-4,
   and at that tolerance the ss_cold run did not finish within the tool's 30
   minutes in sign-off run 2. The bench now has 90 minutes.
+* ``settle`` missed at ff with 2.17 mV in sign-off run 2. The bench set
+  ``reltol=1e-4`` with ``option`` in the control block, and the reference
+  run's ``reset`` dropped it, so the 1 us reference ran at the default
+  tolerance and lost about 1.9 mV of summing-node charge during amplify.
+  The settling benches now carry ``reltol=1e-5`` on an ``.options`` line of
+  the deck, which ``reset`` keeps (the options printed after the reference
+  run's transient show it). At 1e-4 the held samples still moved 0.25 mV
+  between runs through the sampler's turn-off charge. At ff, 1e-6 moved
+  ``error_mv`` by 0.005 mV against 1e-5. The sub-ADC bench never set a
+  tolerance, so nothing was lost there, and it no longer resets. The stage
+  bench runs at the default tolerance: one run at tt at 1e-4 moved its
+  residue error from 4.31 to 4.49 mV, less than a tenth of its 8 mV row.
+* At reltol 1e-6 every start from a supply ramp stopped with a time step
+  too small at 61 ps, with VDD near 0.23 V. The settling circuit's supplies
+  and references are steady from time zero.
 * With the core's lvt top-plate switches and its feedback-plate switches in
   the ota bench, the DC gain sweep lost the Newton iteration at single
   points at ss (``Timestep too small`` at one hold voltage, and a false
