@@ -15,7 +15,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAP         ?= 3
 
-.PHONY: all rtl test typ testmode layout check crossed mismatch skew clean
+.PHONY: all rtl test typ testmode layout check crossed mismatch skew cks clean
 
 all: rtl
 
@@ -92,6 +92,10 @@ mismatch: rtl layout
 
 skew: rtl layout
 	signoff sim corners/review.toml skew --corner tt --at skew=-2e-10,0,2e-10 --out build/signoff/skew
+
+# CKS 0.25 ns early (0.5 ns would fall with CK1), on time and 0.5 ns late
+cks: rtl layout
+	signoff sim signoff/rumdac.toml sfdr --corner tt --at tsf=45.25n,45.5n,46n --out build/signoff/sfdr_cks
 
 clean:
 	rm -rf build

@@ -10,10 +10,11 @@ sfdr: held-sample SFDR at 4.9 MHz, 1.6 Vpp
 * (OTA input, switches, wires) from the balance between the two reads.
 * The residue referred back through the code and the reference-pin
 * difference is written beside it. It carries the OTA's virtual-ground
-* error as well, so it reads a few dB away from the charge.
+* error as well, so the two differ by several dB.
 * The comparator outputs drive the unit bits directly, which is the
-* controller's normal-mode map without its gates. On the schematic core
-* the whole stage gives the same figure within 0.4 dB at tt and ss_cold.
+* controller's normal-mode map without its gates. On the schematic core,
+* at reltol 3e-4, the whole stage gives the same figure within 0.4 dB at
+* tt and ss_cold.
 
 .include timing_10m.sp
 .param tstart=1n tramp=0.5n tedge=200p
@@ -24,9 +25,9 @@ sfdr: held-sample SFDR at 4.9 MHz, 1.6 Vpp
 .include ../netlist/subadc.sp
 .include next_stage.sp
 
-* On the drawn core 1e-3 reads 1.1 dB above 1e-4 at tt, and 3e-4 costs
-* more than the run's 10 minutes. The tolerance must stay on this line,
-* because reset drops options given in the control block.
+* On the drawn core 1e-3 reads 0.9 dB above 1e-4 at tt, and 3e-4 takes
+* over 12 CPU minutes. The tolerance must stay on this line, because reset
+* drops options given in the control block.
 .options reltol=1e-3
 
 * ----------------------------------------------------------------------
