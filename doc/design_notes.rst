@@ -218,42 +218,59 @@ These cost runs but were not faults of the circuit.
   took 186 s, against 2 s without that mode. With the 1 Mohm holds the ota
   bench runs in 20 to 160 s a corner.
 
-3. Limits Still Missed
-======================
+3. Limits Missed and Closed
+===========================
 
-The table below gives each limit still missed, its best figure and the
-attempts recorded so far. Sign-off run 2 is ``signoff run
-signoff/rumdac.toml`` on the netlists of this release.
+The table below gives each limit that was missed, its attempts and where it
+stands. Sign-off run 2 was ``signoff run signoff/rumdac.toml`` on the first
+cut. The CI run of this release is named in the README.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 14 70
 
    * - Row
-     - Best figure
+     - Figure now
      - Attempts
    * - settling, at ff
-     - 2.17 mV (limit 0.8 mV)
+     - 0.080 mV at ff, 0.143 mV worst (ss), met
      - 1. Sign-off run 2, the stage as built: 2.17 mV at ff, 0.23 to 0.33 mV
-          at the other corners. Two traced reruns of the ff deck show the
-          normal run's residue at 775.8 mV from 92 ns to 96.9 ns, and the
-          1 us reference at 774.2 mV from 45 ns into its amplify phase to its
-          end, flat within 2 uV, with the reference pins (794.13 mV), the
-          bottom plates and the summing-node difference (0.27 mV) equal in
-          both runs. Neither run is still settling, so the 1.65 mV lies in
-          the charge sampled, which depends on how long the previous amplify
-          phase lasted. The cause has not been found yet.
+          at the other corners. Two traced reruns of the ff deck showed both
+          runs settled, so the 1.65 mV lay in the charge sampled.
+       2. The reference run's ``reset`` had dropped the tolerance (section
+          2). With ``reltol=1e-5`` on an ``.options`` line the settling circuit
+          read 0.0057 mV at ff on the schematic core, and the CI run of this
+          release 0.080 mV at ff on the extracted core. Met.
    * - sfdr, at ss_cold
-     - 60.7 dBc (limit 64 dBc)
-     - 1. The CI run of the release, the stage as built: 60.7 dBc at ss_cold,
-          73.0, 70.0 and 68.5 dBc at tt, ss and ff. The bench reads the held
-          voltage across the units at 50 ns, after CKS falls. The switch
-          p-wells then drop from the input to ground and couple through the
-          junctions into the floating bottom plates, a nonlinear disturbance
-          that moves the voltage across the units but not the summing node's
-          charge. The bootstrapped switch's own bench put that charge at
-          93 dBc or better at every corner, which points at the read-out
-          instant or the p-well's turn-off rather than at the sample.
+     - 75.5 dBc at ss_cold, met
+     - 1. The first clean-clone CI run, the stage as built: 60.7 dBc at
+          ss_cold. That note put the cause in the read-out after CKS fall.
+          A later diagnosis showed the held charge itself at 56.7 dBc, from
+          the OTA's output frozen on Cf, so that reading was wrong.
+       2. Cf's output plates held at VCM apart from the OTA (section 1.4),
+          and the figure taken from the held summing-node charge: 72.5 dBc at
+          ss_cold on the schematic core in the whole stage, and 75.5 dBc on
+          the extracted core in the CI run of this release. Met.
+   * - sfdr, residue against charge at tt
+     - 8.9 dB apart, open
+     - 1. The residue referred back to the input through the code and the
+          reference pins read 76.8 dBc at tt on the extracted core against
+          85.7 dBc from the charge (3.4 dB apart on the schematic core). The
+          residue also carries the summing-node difference at the end of
+          amplify, the residue over the OTA's open-loop gain, whose third
+          harmonic (0.164 mV at tt) matches the gap (0.162 mV). The charge is
+          the judged figure. No change was tried yet.
    * - settling_20msps (stretch)
-     - 0.41 mV at tt, 75.6 mV at ss_cold
-     - Sign-off run 2 only, no change made yet. A stretch row gates nothing.
+     - 10.8 mV at ss, 0.76 mV at ff
+     - 1. Sign-off run 2: 0.41 mV at tt, 75.6 mV at ss_cold.
+       2. The settling circuit of this release, whose input steps start at
+          CK2D fall: 0.245 mV at tt and 0.505 mV at ss_cold on the schematic
+          core, 2.08 mV at tt and 10.8 mV at ss on the extracted core in the
+          CI run. The cause of the difference between the two cores at
+          20 MS/s has not been traced. A stretch row gates nothing.
+   * - startup, at ss
+     - 19.93 mV at ss, met by 0.07 mV
+     - 1. The CI run of this release on the extracted core: 19.93 mV at ss
+          against 0.43 mV on the schematic core at ss. The CMFB control node's
+          71.5 fF of wiring slows the common-mode recovery after power-up
+          (section 1.4). No change was tried yet.
