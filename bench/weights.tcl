@@ -73,11 +73,5 @@ table::main {
     if {[llength $rows] != 8} {
         table::fail "weights.dat holds [llength $rows] units, not 8"
     }
-    lassign [weights::ratio_error_pct $rows] worst fractions
-    foreach {unit weight fraction} $fractions {
-        set unit [expr {int($unit)}]
-        table::figure weight_${unit}_mv [expr {1e3 * $weight}]
-        table::figure weight_fraction_$unit $fraction
-    }
-    table::figure ratio_error_pct $worst
+    weights::report $rows
 }

@@ -57,18 +57,22 @@ proc weights::ratio_error_pct {rows} {
     return [list $worst $fractions]
 }
 
+# Figure lines: each unit's weight and fraction, and the worst error
+proc weights::report {rows} {
+    lassign [ratio_error_pct $rows] worst fractions
+    foreach {unit weight fraction} $fractions {
+        set unit [expr {int($unit)}]
+        table::figure weight_${unit}_mv [expr {1e3 * $weight}]
+        table::figure weight_fraction_$unit $fraction
+    }
+    table::figure ratio_error_pct $worst
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     table::main {
         if {$argc != 1} {
             table::fail "usage: tclsh measure/weights.tcl TABLE"
         }
-        set rows [table::read [lindex $argv 0] {unit phase_a phase_b vres_a vres_b csp csn cfp cfn}]
-        lassign [weights::ratio_error_pct $rows] worst fractions
-        foreach {unit weight fraction} $fractions {
-            set unit [expr {int($unit)}]
-            table::figure weight_${unit}_mv [expr {1e3 * $weight}]
-            table::figure weight_fraction_$unit $fraction
-        }
-        table::figure ratio_error_pct $worst
+        weights::report [table::read [lindex $argv 0] {unit phase_a phase_b vres_a vres_b csp csn cfp cfn}]
     }
 }
