@@ -274,3 +274,9 @@ cut. The CI run of this release is named in the README.
           against 0.43 mV on the schematic core at ss. The CMFB control node's
           71.5 fF of wiring slows the common-mode recovery after power-up
           (section 1.4). No change was tried yet.
+   * - startup, crossed corner ff_hot_lv
+     - 21.2 mV (limit 20 mV), open
+     - 1. ``make crossed`` on the extracted core of this release: 21.2 mV at
+          ff, 1.7 V, 105 C with the passives low, and 19.3 mV at ss with the
+          passives low. Same cause as the startup margin at ss. The row is
+          listed in ``signoff/pending`` under the crossed configuration.

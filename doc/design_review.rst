@@ -113,3 +113,140 @@ names.
        weights.
      - Not built yet: the calibration bench is listed in ``signoff/pending``
        with this rule.
+
+2. Findings on the First Cut
+============================
+
+The first cut of the stage, and the plan for the drawn core and the model,
+were reviewed against their measured figures. Findings F1 to F8 come from
+that review of the first cut, and W1 to W5 from the review of the plan for
+the drawn core and the model. The table gives the same columns as the first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - ``README.md`` had grown to 1.67 MB, because one edit repeated a
+       paragraph about 15,000 times.
+     - Serious
+     - The README was restored from the version before that edit and brought
+       up to date.
+     - ``tests/test_readme.tcl`` holds the README under 64 KB and fails on a
+       repeated paragraph.
+   * - F2
+     - ``settle`` missed at ff with 2.17 mV. The bench set ``reltol`` with
+       ``option`` in the control block, and the reference run's ``reset``
+       dropped it, so the 1 us reference lost summing-node charge at the
+       default tolerance.
+     - Serious
+     - The settling benches carry ``reltol=1e-5`` on an ``.options`` line of
+       the deck, which ``reset`` keeps. The sub-ADC bench never set a
+       tolerance and no longer resets, sfdr and weights carry theirs on an
+       ``.options`` line, and stage runs at the default.
+     - ``settle`` at every corner (0.080, 0.143, 0.019 and 0.080 mV at tt,
+       ss, ss_cold and ff on the extracted core), one ff run at
+       1e-6 that moved ``error_mv`` by 0.005 mV, one ``stage`` run at tt at
+       1e-4 that moved ``residue_error_mv`` from 4.31 to 4.49 mV, and one
+       ``sfdr`` run at tt at 1e-4 that moved it by 0.9 dB. typ, startup and
+       weights were not rerun at a tighter tolerance.
+   * - F3
+     - ``sfdr`` missed at ss_cold with 60.7 dBc. The bench read the voltage
+       across the units after CKS fall, and the charge frozen on Cf at CK1
+       fall carried the OTA's open-loop output in reset (43 mV at the
+       fundamental, 56.6 dBc in that charge term).
+     - Serious
+     - The feedback capacitors' output plates are held at VCM by their own
+       switches while CK2D is low and join the outputs only while it is high.
+       ``sfdr`` takes its figure from the charge that the next stage sees.
+     - ``sfdr`` at every corner from the held charge. A diagnosis deck of the
+       whole stage at ss_cold on the schematic core put the feedback term at
+       57.3 dBc before the fix and 71.8 dBc after it, and the whole held
+       charge at 56.7 and 72.5 dBc. The residue referred back to the input
+       did not agree with the charge within 1 dB at tt (3.4 dB on the
+       schematic core, 8.9 dB on the drawn core), because it also carries the
+       OTA's virtual-ground error. The charge is the judged figure, and the
+       residue figure is printed beside it.
+   * - F4
+     - The runs of R3 (CK2D skewed by 200 ps) and R4 (CKS moved alone by
+       0.5 ns) had never been made.
+     - Serious
+     - Both are make targets outside CI.
+     - ``make skew`` at tt on the extracted core moved the held residues by
+       0.02 mV or less for CK2D 200 ps early or late (limit 0.1 mV).
+       ``make cks`` at tt on the drawn core moved SFDR by +0.39 dB for CKS
+       0.5 ns late and +0.27 dB for 0.25 ns early. CKS 0.5 ns early would
+       fall with CK1, so that case was not run.
+   * - F5
+     - The benches' next-stage sampler, a standard-Vt gate of 2 and 4 um, left
+       49.4 mV between the held sample and the output at ss_cold.
+     - Serious
+     - The sampler is a bootstrapped lvt NMOS of 4 um with its own booster,
+       140 to 310 ohm over the corners and the residue range.
+     - ``settle`` prints ``sample_kick_mv`` at every corner, 0.08 to 3.1 mV
+       on the extracted core.
+   * - F6
+     - The ota bench built the feedback network from standard-Vt 2 and 4 um
+       top-plate switches, not the core's lvt 10 and 20 um devices.
+     - Moderate
+     - The bench's network uses the core's own switch devices and sizes: the
+       top-plate, feedback-plate, output reset and DAC switches, and an input
+       switch on every unit.
+     - ``ota`` at every corner, worst phase margin 83.0 degrees at ff.
+   * - F7
+     - CI took about 300 CPU minutes, 41 minutes of wall time on 8 cores, and
+       would not finish within 120 minutes on 2 cores.
+     - Serious
+     - The settling benches run the core with its input switches, the
+       sub-ADC bench leaves out the amplify phase, sfdr runs the sampling
+       network, and benches set the largest time step.
+     - The CI run of this release (README, section 5): 24.5 minutes of wall
+       time and 144.4 CPU minutes on 8 cores, against 160. No single run
+       took over 20 minutes.
+   * - F8
+     - On the extracted core the weights bench could not find its capacitors
+       by name, and w and l in the netlist give only nominal values.
+     - Serious
+     - ``bench/weights.tcl`` finds each unit's MIM by its nets in the netlist
+       that the run simulates, reads its drawn value in the loaded deck, and
+       adds the unit's signed wiring coupling to the summing nodes.
+     - ``tests/test_mim.tcl`` and ``tests/plant_mim.tcl`` (one unit planted
+       1% large in a copy of the core), and ``weights`` at tt on the
+       extracted core (0.0105 %).
+   * - W1
+     - The CPU budget for the drawn core did not close on the first cut's
+       times.
+     - Serious
+     - As F7.
+     - As F7, on the extracted core in every stage bench.
+   * - W2
+     - The model and the calibration add 75 to 115 CPU minutes.
+     - Serious
+     - One ceiling of 220 CPU minutes for the whole CI, the model fault aimed
+       at the calibration bench.
+     - Not built yet: the model and calibration are listed in
+       ``signoff/pending``.
+   * - W3
+     - Calibration would see nominal capacitances, because the kit draws MIM
+       mismatch inside each instance.
+     - Serious
+     - As F8. The capacitances are read from the loaded deck.
+     - As F8. The calibration bench itself is not built yet.
+   * - W4
+     - Model agreement at ff rested on the settling miss at ff.
+     - Serious
+     - As F2.
+     - ``settle`` at ff (0.0057 mV on the schematic core).
+   * - W5
+     - The core row could not run with the input switch listed in the analog
+       configuration.
+     - Moderate
+     - ``signoff/mdac_core.toml`` lists the drawn core, and the OTA and CMFB
+       as LVS subcircuits, and ``bench/core.sp`` includes the switch netlist
+       itself.
+     - ``signoff run signoff/mdac_core.toml``.
