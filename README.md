@@ -32,57 +32,129 @@ transistors.
 ## 2. Results
 
 The table below lists the figures of the specification's transistor rows and
-of the project's own rows. All figures below come from sign-off run 2, `signoff run
-signoff/rumdac.toml` on the netlists of this release (section 5), except
-sfdr at ss_cold, which first finished in the CI run of section 5. Every one
-is from the transistor schematic. No figure yet comes from the model or
-from an extracted layout, because neither is built. Where a row holds at
-several corners, the worst corner is given.
+of the project's own rows, each with the corner where it is worst. All of
+them come from the CI run of this release (section 5), `signoff run` on
+both configurations in `signoff/`. Every stage bench that reaches the MDAC
+core simulates its extracted netlist (Magic, capacitance only), so the
+source column says extracted. The ota bench measures the OTA and CMFB on
+the schematic with the core's own switch devices around them, as its rows
+say. No figure yet comes from the model, which is not built.
 
-| Row | Limit | Figure | Worst corner | Status |
-|---|---|---|---|---|
-| Residue settling error at 10 MS/s (`settle.error_mv`) | at most 0.8 mV | 2.17 mV (tt 0.23, ss 0.33, ss_cold 0.33) | ff | missed at ff, pending |
-| OTA DC gain over the full swing (`ota.gain_min_db`) | at least 60 dB | 61.0 dB (tt 66.6, ss_cold 66.6, ff 67.8) | ss | met |
-| OTA phase margin at the stage's feedback factor (`ota.pm_deg`) | at least 60 deg | 81.8 deg | ff | met |
-| CMFB loop phase margin (`ota.cm_pm_deg`) | at least 45 deg | 62.2 deg | ss_cold | met |
-| Sub-ADC decision error, 10 mismatch samples (`subadc.decision_error_mv`) | at most 60 mV | 26.3 mV | ff, sample 4 | met |
-| Held-sample SFDR at 4.9 MHz (`sfdr.sfdr_dbc`) | at least 64 dBc | 60.7 dBc (tt 73.0, ss 70.0, ff 68.5) | ss_cold | missed at ss_cold, pending |
-| Test-mode weight ratio error (`weights.ratio_error_pct`) | at most 0.2 % | 0.0063 % | tt | met |
-| Power at 10 MS/s, references excluded (`power.power_mw`) | at most 3 mW | 1.03 mW | tt | met |
-| Whole stage, 64-conversion sine (`typ.residue_error_mv`) | at most 8 mV | 6.20 mV | tt | met |
-| Whole stage, 16 conversions across full scale (`stage.residue_error_mv`) | at most 8 mV | 4.35 mV | ss | met |
-| Output common mode after power-up (`startup.cm_error_mv`) | at most 20 mV | 5.63 mV | tt | met |
-| Input-switch junction forward bias (`stage.junction_bias_v`, own row) | at most 0.3 V | 0.015 V | ff | met |
-| Unit bits settled ahead of CK2D (`stage.d_margin_ns`, own row) | at least 1 ns | 2.61 ns | ss_cold | met |
-| Residue settling error at 20 MS/s (`settle20.error_mv`, stretch) | at most 0.8 mV | 75.6 mV (tt 0.41) | ss_cold | missed, stretch |
+| Row | Limit | Figure | Worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Residue settling error at 10 MS/s (`settle.error_mv`) | at most 0.8 mV | 0.143 mV (tt 0.080, ss_cold 0.019, ff 0.080) | ss | extracted | met |
+| OTA DC gain over the full swing (`ota.gain_min_db`) | at least 60 dB | 62.1 dB (tt 66.8, ss_cold 66.7, ff 68.0) | ss | schematic | met |
+| OTA phase margin at the stage's feedback factor (`ota.pm_deg`) | at least 60 deg | 83.0 deg (tt 85.1, ss 87.0, ss_cold 95.0) | ff | schematic | met |
+| CMFB loop phase margin (`ota.cm_pm_deg`) | at least 45 deg | 61.8 deg | ss_cold | schematic | met |
+| Sub-ADC decision error, 10 mismatch samples (`subadc.decision_error_mv`) | at most 60 mV | 28.2 mV | ff, sample 6 | extracted | met |
+| Held-sample SFDR at 4.9 MHz (`sfdr.sfdr_dbc`) | at least 64 dBc | 75.5 dBc (tt 85.7, ss 80.5, ff 91.0) | ss_cold | extracted | met |
+| Test-mode weight ratio error (`weights.ratio_error_pct`) | at most 0.2 % | 0.0138 % | tt | extracted | met |
+| Power at 10 MS/s, references excluded (`power.power_mw`) | at most 3 mW | 1.03 mW | tt | extracted | met |
+| Whole stage, 64-conversion sine (`typ.residue_error_mv`) | at most 8 mV | 5.65 mV | tt | extracted | met |
+| Whole stage, 16 conversions across full scale (`stage.residue_error_mv`) | at most 8 mV | 3.97 mV (tt 3.07, ss_cold 3.09, ff 1.55) | ss | extracted | met |
+| Output common mode after power-up (`startup.cm_error_mv`) | at most 20 mV | 19.93 mV (tt 18.85, ss_cold 5.68, ff 14.12) | ss | extracted | met, 0.07 mV of margin |
+| Drawn core's settling error (`core.error_mv`, `signoff/mdac_core.toml`) | at most 0.8 mV | 0.143 mV | ss | extracted | met |
+| Input-switch junction forward bias (`stage.junction_bias_v`, own row) | at most 0.3 V | 0.011 V | ff | extracted | met |
+| Unit bits settled ahead of CK2D (`stage.d_margin_ns`, own row) | at least 1 ns | 2.44 ns | ss_cold | extracted | met |
+| Residue settling error at 20 MS/s (`settle20.error_mv`, stretch) | at most 0.8 mV | 10.8 mV (tt 2.08, ss_cold 6.00, ff 0.76) | ss | extracted | missed, stretch |
+
+The sign-off tool labels every row of the stage configuration
+(`signoff/rumdac.toml`, kind models) as schematic. The netlist that each
+stage run simulated (`cells.spice` in its run folder) holds the flat
+extracted core, and `bench/weights.tcl` reads the renumbered capacitors of
+that netlist. Only the ota bench, which does not reach the core, is on the
+schematic.
+
+The sfdr figure is taken from the summing-node charge frozen at CK1 fall,
+which the next stage sees. The bench also prints the residue at the end of
+amplify referred back to the input (75.1 to 76.8 dBc). At tt the two differ
+by 8.9 dB, because the residue also carries the OTA's virtual-ground error,
+so the agreement within 1 dB that was sought between them was not reached
+(`doc/design_notes.rst`, section 3).
+
+The startup row is met by 0.07 mV at ss on the extracted core, against
+0.4 mV on the schematic core. The CMFB control node carries 71.5 fF of
+drawn wiring beside its 10 fF sensing capacitors, so each period removes
+less of the common-mode error after power-up (`doc/design_notes.rst`).
 
 The OTA bench also prints the figures behind the settling budget. They are
 given below for each corner, from the same run.
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
-| gm (mS) | 1.18 | 1.00 | 1.35 | 1.35 |
-| Loaded unity-gain frequency (MHz) | 352 | 282 | 616 | 430 |
-| Slew current a side (uA) | 35.8 | 35.6 | 34.7 | 36.2 |
-| Output common mode at the operating point (V) | 0.907 | 0.862 | 0.860 | 0.961 |
+| gm (mS) | 1.18 | 1.01 | 1.35 | 1.35 |
+| Loaded unity-gain frequency (MHz) | 295 | 238 | 495 | 358 |
+| Loop crossover (MHz) | 58.9 | 47.1 | 78.3 | 73.2 |
+| Slew current a side (uA) | 35.8 | 35.6 | 34.6 | 36.2 |
+| Output common mode at the operating point (V) | 0.907 | 0.863 | 0.859 | 0.960 |
 
 Rows that are not met or not built yet are listed in `signoff/pending`, which
 `make check` prints. The real-number model, the calibration bench, the
-controller's logic bench, reset test and OpenROAD flow, the drawn MDAC core
-and the planted faults are not built yet. The design review and its coverage
-are in `doc/design_review.rst`, and every design failure met with its cause
-and fix in `doc/design_notes.rst`.
+controller's logic bench, reset test and OpenROAD flow, two of the four
+planted faults and the datasheet are not built yet. The design review and
+its coverage are in `doc/design_review.rst`, and every design failure met
+with its cause and fix in `doc/design_notes.rst`.
+
+### 2.1 Drawn MDAC core
+
+`make layout` draws the core with Magic's device generators
+(`layout/mdac.tcl`), then runs Magic's full DRC, netgen LVS against
+`netlist/mdac_core.sp` and capacitance-only extraction. The twenty units form
+one common-centroid array inside a ring of 22 dummy units, the OTA's input
+pair is interdigitated ABBA, and the two sides of the core are balanced so
+that each side's residue gain from the extracted wiring is 4.000 within
+0.01%. The core is 80,760 um2 (`mdac_core.area_um2`).
+
+![Drawn MDAC core](doc/mdac_core.png)
+
+`signoff/mdac_core.toml` (kind analog) passes the sign-off tool's DRC, LVS and
+extraction and judges the core's settling row on the extracted netlist at
+every corner.
+
+The settling bench below runs the extracted core with its input switches
+and the next-stage samplers, the unit bits set by the bench as levels.
+`settle` in the stage configuration runs the same circuit, so the two rows
+read the same figures.
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| Settling error on the held sample (mV) | 0.080 | 0.143 | 0.019 | 0.080 |
+| Error 5 ns before CK2 falls (mV) | 0.155 | 0.207 | 0.072 | 0.129 |
+| Next-stage sampler kick (mV) | 0.67 | 0.74 | 0.08 | 3.06 |
+
+### 2.2 Runs outside CI
+
+The runs below are make targets that CI does not run. Their figures are
+recorded here and in `doc/design_review.rst`.
+
+| Run | Command | Result |
+|---|---|---|
+| CK2D 200 ps early and late (review finding R3) | `make skew` | Held residues moved by 0.02 mV or less at tt (limit 0.1 mV), final extracted core |
+| CKS moved alone (review finding R4) | `make cks` | SFDR 85.72 dBc on time, 86.10 dBc with CKS 0.5 ns late, 85.99 dBc 0.25 ns early, tt, extracted core. 0.5 ns early would fall with CK1 and was not run |
+| Stage under mismatch, five samples at tt | `make mismatch` | Residue error 4.3 to 28.2 mV and residue offset -20.9 to +25.6 mV, final extracted core |
+| Crossed corners: ff at 1.7 V and 105 C with the passives low (ff_hot_lv), ss with the passives low (ss_rc_low), ff with the passives high (ff_rc_high), and ss_cold for the sub-ADC | `make crossed` | Final core: stage 4.61, 4.59 and 1.80 mV, startup 21.2 mV at ff_hot_lv (missed, listed in `signoff/pending`) and 19.3 mV at ss_rc_low. The ota bench (schematic): gain 62.1 dB or more, phase margin 83.8 degrees or more. The sub-ADC on the first drawing of the core: decision error 23.2 mV or less (2 samples a corner) |
+
+The residue offsets under mismatch were not traced to their devices. With
+the worst decision error (28.2 mV at the input, so 113 mV beyond +-0.4 V at
+the residue) and the worst offset of the mismatch run (25.6 mV), the residue stays
+within +-0.54 V, inside the +-0.8 V over which the OTA's gain is at least
+62.1 dB.
 
 ## 3. Use
 
-The two commands below need the tools of section 4 and `PDK_ROOT` set to the
+The commands below need the tools of section 4 and `PDK_ROOT` set to the
 folder that holds `sky130A`.
 
 | Command | What it does |
 |---|---|
 | `make typ` | Runs the whole stage on transistors at typical for 64 conversions of a 1.6 Vpp sine and prints its figures. |
-| `make check` | Builds the controller netlist, runs the measurement tests, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. This is the test command that CI runs. |
+| `make layout` | Draws the MDAC core, runs DRC, LVS and extraction in `build/layout`, and redraws `doc/mdac_core.png`. |
+| `make check` | Builds the controller netlist and the drawn core, runs the measurement tests, runs `signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. This is the test command that CI runs. |
 | `make testmode CAP=3` | Runs the stage in test mode at typical and prints the weight of unit 3 and its fraction of all weights. |
+| `make crossed` | Runs the ota, startup, stage and subadc benches at the crossed corners of `corners/crossed.toml`. |
+| `make mismatch` | Runs the stage bench at typical with five fixed-seed mismatch samples. |
+| `make skew` | Runs the settling circuit with CK2D 200 ps early, on time and late. |
+| `make cks` | Runs the sfdr bench with CKS moved alone by 0.5 ns each way. |
 
 ## 4. Tools
 
@@ -94,35 +166,41 @@ project is built on, and `.ci/run` installs the Debian packages among them.
 | `signoff` | The project's sign-off. `signoff run signoff/rumdac.toml` runs every bench at its corners and judges each figure against the locked limits. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`. |
 | ngspice 45 | Every bench. |
 | Yosys with read_slang | Synthesis of the controller to sky130_fd_sc_hd. |
-| tclsh 8.6 with tcllib (Debian `tcl`, `tcllib`) | Measurement code, its tests, the controller's SPICE netlist and the sub-ADC bench. |
+| Magic 8.3 and Netgen 1.5 | Drawing, DRC, extraction and LVS of the MDAC core. |
+| KLayout 0.30 | The plot of the drawn core in `doc/`. |
+| tclsh 8.6 with tcllib (Debian `tcl`, `tcllib`) | Measurement code, its tests, the controller's SPICE netlist, and the sub-ADC and weights benches. |
 | SKY130 PDK (`sky130A` under `PDK_ROOT`) | Device models and standard cells. |
 
 ## 5. Run Times
 
-The CPU times below are single-thread times of one run of each bench at one
-corner, the user time that the shell's `time` reported around `signoff sim
-... --corner tt` (ss for subadc). The settle, weights, power and startup
-times were taken before the last change to the top-plate switches and the
-CMFB, and the others on the netlists of this release. A bench runs once for
-each corner of its row, and subadc once for each of its 20 mismatch samples.
+The CPU times below are the user time that the shell's `time` reported
+around `signoff sim ... --corner tt` on the commit of the CI run (ss for
+subadc, two samples, halved). They were taken with about fourteen
+simulations sharing the 8 cores, so they read high against a quiet machine.
+A bench runs once for each corner of its row, and subadc once for each of
+its 20 mismatch samples.
 
 | Bench | Corners, samples | CPU time of one run |
 |---|---|---|
-| ota | 4 | 1.3 min |
-| settle | 4 | 9.9 min |
-| settle20 | 4 | 13.1 min |
-| subadc | ss, ff x 10 | 2.9 min |
-| sfdr | 4 | 23.5 min at tt, over 30 min at ss_cold |
-| weights | tt | 5.6 min |
-| power | tt | 1.7 min |
-| typ | tt | 8.2 min |
-| stage | 4 | 2.4 min |
-| startup | 4 | 1.4 min |
+| ota | 4 | 0.6 min |
+| settle | 4 | 2.7 min |
+| settle20 | 4 | 2.6 min |
+| core (`signoff/mdac_core.toml`) | 4 | 2.2 min |
+| subadc | ss, ff x 10 | 1.5 min |
+| sfdr | 4 | 9.0 min |
+| weights | tt | 10.2 min |
+| power | tt | 2.8 min |
+| typ | tt | 14.5 min |
+| stage | 4 | 5.0 min |
+| startup | 4 | 2.6 min |
+| make layout | none | 0.3 min |
 
-Sign-off run 2 took 43 minutes of wall time and 304 CPU minutes on 8 cores.
-The tool runs benches, corners and samples in parallel, so the slowest sfdr
-corner sets the wall time. A first whole CI run on a clean clone (`.ci/run`,
-8 cores) had every bench done after 52 minutes but sfdr at ff, which had
-run 31 minutes by then. That run was stopped once sfdr at ss_cold had
-missed its row, and the list of open rows was corrected before the CI run
-of this release.
+The CI run of this release, `.ci/run` on a clean clone of commit 12684e5
+with an empty HOME and 8 cores, took 24.5 minutes of wall time and 144.4 CPU
+minutes (user plus system, as `time` reported them), and ended SIGNOFF PASS
+for `signoff/mdac_core.toml` and SIGNOFF OPEN for `signoff/rumdac.toml`, open
+only on the rows of `signoff/pending`. The two configurations run side by
+side. A first clean-clone run of commit 2a3dde8, on a machine shared with
+two other simulations, gave the same figures in 30.5 minutes and 163.6 CPU
+minutes. Later commits changed documents, comments, the measurement script's
+structure and make targets outside CI.
