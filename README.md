@@ -174,7 +174,8 @@ project is built on, and `.ci/run` installs the Debian packages among them.
 ## 5. Run Times
 
 The CPU times below are the user time that the shell's `time` reported
-around `signoff sim ... --corner tt` on the commit of the CI run (ss for
+around `signoff sim ... --corner tt` on commit d4da2f5, which differs from
+the CI run's commit only in how the weights script prints its figures (ss for
 subadc, two samples, halved). They were taken with about fourteen
 simulations sharing the 8 cores, so they read high against a quiet machine.
 A bench runs once for each corner of its row, and subadc once for each of
