@@ -15,7 +15,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAP         ?= 3
 
-.PHONY: all rtl test typ testmode layout check crossed mismatch skew cks clean
+.PHONY: all rtl test typ testmode model logic flow layout check crossed mismatch skew cks clean
 
 all: rtl
 
@@ -45,7 +45,26 @@ testmode: rtl
 	@if ! [[ "$(CAP)" =~ ^[0-7]$$ ]]; then \
 	    echo "testmode: CAP must be a unit number from 0 to 7, not '$(CAP)'" >&2; exit 2; fi
 	signoff sim signoff/rumdac.toml weights --corner tt
-	@tclsh measure/testmode.tcl build/signoff/rumdac.sim.weights/spec/weights/tt/weights.dat $(CAP)
+	@tclsh measure/testmode.tcl build/signoff/rumdac.sim.weights/spec/weights/tt/weights/weights.dat $(CAP)
+
+# ----------------------------------------------------------------------
+# Model, controller logic and flow
+# ----------------------------------------------------------------------
+
+# The model benches at typical (calib's first mismatch sample), their files
+# in build/model for the datasheet, and its plots
+model: rtl layout
+	signoff sim signoff/rumdac.toml model --corner tt --out build/model/run.model
+	signoff sim signoff/rumdac.toml calib --corner tt --samples 2 --out build/model/run.calib
+	tclsh model/collect.tcl build/model/run.model/spec/model/tt \
+	    $$(ls -d build/model/run.calib/spec/calib/tt* | head -1) tt build/model
+	$(MAKE) datasheet
+
+logic:
+	signoff sim signoff/rumdac.toml logic --corner tt --out build/signoff/logic
+
+flow:
+	tclsh flow/run.tcl
 
 # ----------------------------------------------------------------------
 # Drawn MDAC core: drawing, DRC, LVS and extraction in build/layout
@@ -99,3 +118,18 @@ cks: rtl layout
 
 clean:
 	rm -rf build
+
+# ----------------------------------------------------------------------
+# Datasheet
+# ----------------------------------------------------------------------
+
+# Results of make check and make model, unless named here. A list of
+# folders is searched in order for each row and bench run.
+SIGNOFF_DIR ?= build/signoff/rumdac
+CORE_DIR    ?= build/signoff/mdac_core
+MODEL_DIR   ?= build/model
+
+.PHONY: datasheet
+
+datasheet:
+	tclsh doc/datasheet.tcl -signoff "$(SIGNOFF_DIR)" -core "$(CORE_DIR)" -model "$(MODEL_DIR)" -work build/datasheet

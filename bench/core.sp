@@ -6,5 +6,7 @@ core: residue settling of the drawn MDAC core at 10 MS/s
 * extracted netlist takes the place of mdac_core.
 
 .include timing_10m.sp
+.include ../netlist/bootstrap_switch.sp
+.include ../netlist/mdac_core.sp
 .include settle_body.sp
 .end

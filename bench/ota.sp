@@ -372,6 +372,7 @@ let vod_span_hi = vecmax(vod)
 meas dc gain_mid find gain when vod=0
 let gain_mid_db = db(gain_mid)
 print gain_min_db gain_mid_db vod_span_lo vod_span_hi
+wrdata ota_sweep.txt vod
 
 .endc
 .end

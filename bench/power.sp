@@ -26,7 +26,7 @@ vts2    test_sel2 0 0
 
 .control
 save vdd i(vdd)
-tran 0.5n 1.002u
+tran 0.5n 1.002u 0 2n
 meas tran vdd_v find v(vdd) at=1n
 meas tran supply_a avg i(vdd) from=501n to=1001n
 let power_mw = -supply_a * vdd_v * 1e3

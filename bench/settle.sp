@@ -4,5 +4,7 @@ settle: residue settling after full-scale steps at 10 MS/s
 * ----------------------------------------------------------------------
 
 .include timing_10m.sp
+.include ../netlist/bootstrap_switch.sp
+.include ../netlist/mdac_core.sp
 .include settle_body.sp
 .end

@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------
 * settle_body.sp   Full-scale residue steps against a 1 us amplify phase
 * ----------------------------------------------------------------------
-* Included after a timing file. The MDAC core runs with its input switches
-* and the 200 fF next-stage load. The sub-ADC and the controller do nothing
+* Included after a timing file and the netlists of the input switch and
+* the core. The MDAC core runs with its input switches and the 200 fF
+* next-stage load. The sub-ADC and the controller do nothing
 * during amplify, so the unit bits come from the bench as levels, chosen
 * from the input as the controller would and settled from CK2 rise.
 * Conversions 0 to 4 warm up at mid-scale, then 5, 6 and 7 take -FS, +FS
@@ -23,44 +24,7 @@
 .param full=0.79
 .param a0=0 a5={-full} a6={full} a7={-full}
 
-.include ../netlist/bootstrap_switch.sp
-.include ../netlist/mdac_core.sp
-.include next_stage.sp
-
-* ----------------------------------------------------------------------
-* Supplies, references, bias
-* ----------------------------------------------------------------------
-* Steady from time zero, so each run starts from an operating point. A
-* ramp from zero stalls the solver at reltol 1e-6 with VDD near 0.23 V.
-
-vdd     vdd     0       {vdd}
-iib     vdd     ibias   10u
-
-vrp     vrp_s   0       {vcm_v+vref_v}
-rrp     vrp_s   vrefp   25
-crp     vrefp   0       10p
-vrn     vrn_s   0       {vcm_v-vref_v}
-rrn     vrn_s   vrefn   25
-crn     vrefn   0       10p
-vcm     vcm_s   0       {vcm_v}
-rcm     vcm_s   vcm     25
-ccm     vcm     0       10p
-vcmi    vcmi_s  0       {vcmi_v}
-rcmi    vcmi_s  vcmi    25
-ccmi    vcmi    0       10p
-
-* ----------------------------------------------------------------------
-* Clocks through 50 ohm, 200 ps edges
-* ----------------------------------------------------------------------
-
-vck1    ck1_s   0       pulse(0 {vdd} {tstart-tedge/2} {tedge} {tedge} {t1f-tedge} {per+ext})
-rck1    ck1_s   ck1     50
-vcks    cks_s   0       pulse(0 {vdd} {tstart-tedge/2} {tedge} {tedge} {tsf-tedge} {per+ext})
-rcks    cks_s   cks     50
-vck2    ck2_s   0       pulse(0 {vdd} {tstart+t2r-tedge/2} {tedge} {tedge} {t2f+ext-t2r-tedge} {per+ext})
-rck2    ck2_s   ck2     50
-vck2d   ck2d_s  0       pulse(0 {vdd} {tstart+t2dr-tedge/2} {tedge} {tedge} {t2df+ext-t2dr-tedge} {per+ext})
-rck2d   ck2d_s  ck2d    50
+.include core_env.sp
 
 * ----------------------------------------------------------------------
 * Input through 50 ohm a side
@@ -77,8 +41,6 @@ vsrcn   srcn    0       pwl(0 {vcm_v-a0/2}
 + {tm5-1n} {vcm_v-a0/2} {tm5} {vcm_v-a5/2}
 + {tm6-1n} {vcm_v-a5/2} {tm6} {vcm_v-a6/2}
 + {tm7-1n} {vcm_v-a6/2} {tm7} {vcm_v-a7/2})
-rinp    srcp    vinp    50
-rinn    srcn    vinn    50
 
 * ----------------------------------------------------------------------
 * Unit bits
@@ -106,18 +68,6 @@ xunit4  d4 settle_unit th={th4} high={vdd} tedge={tedge} td5={td5} td6={td6} td7
 xunit5  d5 settle_unit th={th5} high={vdd} tedge={tedge} td5={td5} td6={td6} td7={td7} a0={a0} a5={a5} a6={a6} a7={a7}
 xunit6  d6 settle_unit th={th6} high={vdd} tedge={tedge} td5={td5} td6={td6} td7={td7} a0={a0} a5={a5} a6={a6} a7={a7}
 xunit7  d7 settle_unit th=-1    high={vdd} tedge={tedge} td5={td5} td6={td6} td7={td7} a0={a0} a5={a5} a6={a6} a7={a7}
-
-* ----------------------------------------------------------------------
-* Input switches, MDAC core, next-stage samplers
-* ----------------------------------------------------------------------
-
-xbsp    vinp cks bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 vdd 0 bootstrap_switch
-xbsn    vinn cks bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7 vdd 0 bootstrap_switch
-xmdac   bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bn0 bn1 bn2 bn3 bn4 bn5 bn6 bn7
-+ d0 d1 d2 d3 d4 d5 d6 d7 ck1 ck2 ck2d vrefp vrefn vcm vcmi ibias vresp vresn
-+ vdd 0 mdac_core
-xnsp    vresp ck2 holdp vdd 0 next_stage
-xnsn    vresn ck2 holdn vdd 0 next_stage
 
 * Stop time, read from the operating point
 vstop   stop    0       {tstart+8*(per+ext)+2n}
@@ -150,6 +100,7 @@ while run lt 2
     op
     let t_stop = v(stop)
     tran 0.2n $&t_stop 0 2n
+    wrdata settle_wave$&run v(vresp)-v(vresn) v(holdp)-v(holdn) v(ck2)
     unlet vdd_v
     meas tran vdd_v find v(vdd) at=0.9n
     let half = vdd_v / 2

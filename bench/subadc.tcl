@@ -13,9 +13,14 @@ foreach part {table bisect decision} {
     source [file join $root measure $part.tcl]
 }
 
-# Seven halvings from +-64 mV leave 1 mV
-set steps 7
+# Seven halvings from +-64 mV leave 1 mV. A caller that needs less, such
+# as the model's block run, gives the number of halvings.
+set steps [expr {$argc > 0 ? [lindex $argv 0] : 7}]
 set span  0.064
+if {![string is integer -strict $steps] || $steps < 1 || $steps > 7} {
+    puts stderr "subadc: '$steps' halvings, not 1 to 7"
+    exit 1
+}
 
 # Start of the ramp in conversion 2 (ts2 - lead of subadc_env.sp)
 set ramp_start 226e-9

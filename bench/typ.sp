@@ -37,7 +37,7 @@ vts2    test_sel2 0 0
 save srcp srcn vinp vinn vresp vresn holdp holdn vrefp vrefn code0 code1 code2 vdd xdut.xmdac.ck1_b
 
 * 69 conversions of 100 ns from tstart = 1 ns
-tran 0.5n 6.902u
+tran 0.5n 6.902u 0 2n
 
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v / 2

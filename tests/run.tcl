@@ -8,9 +8,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases]
 
-foreach part {table residue sfdr weights bisect mim} {
+foreach part {table residue sfdr weights bisect mim inl sndr} {
     source [file join $root measure $part.tcl]
 }
+source [file join $root model model.tcl]
 
 set passed 0
 set failed {}

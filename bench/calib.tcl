@@ -1,0 +1,75 @@
+# ----------------------------------------------------------------------
+# calib.tcl   INL before and after test-mode calibration
+# ----------------------------------------------------------------------
+# Run by signoff as a command bench, once a corner and mismatch sample.
+# Test mode on the mismatched stage measures the eight unit weights, and
+# the same loaded deck gives every unit's and Cf's drawn capacitance. The
+# model, built on those capacitances and on the OTA of the same sample,
+# converts a dense ramp, decoded once with the measured weights and once
+# with nominal ones. The residue and comparator offsets are left at zero:
+# an offset shifts every code alike, and the correction range absorbs a
+# comparator's, so neither enters the INL. INL is a static figure, so the
+# ramp runs without noise.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root bench blocks.tcl]
+source [file join $root model model.tcl]
+source [file join $root measure inl.tcl]
+
+# Sixteen ramp points a 10-bit code
+set points 16384
+
+table::main {
+    set folder [blocks::start]
+
+    # Transistor runs of this sample
+    set rows [blocks::weights $folder calib_env.sp xmdac]
+    set ota [blocks::ota $folder]
+
+    set caps [dict create]
+    set weights {}
+    set vref 0.0
+    foreach row $rows {
+        if {[dict get $row phase_a] != 0 || [dict get $row phase_b] != 1} {
+            table::fail "unit [dict get $row unit] was read in phases [dict get $row phase_a] and [dict get $row phase_b], not a then b"
+        }
+        set unit [expr {int([dict get $row unit])}]
+        dict set caps p$unit [dict get $row csp]
+        dict set caps n$unit [dict get $row csn]
+        dict set caps fp [dict get $row cfp]
+        dict set caps fn [dict get $row cfn]
+        # The back end adds half a weight for a high unit, so it takes the
+        # residue drop as the unit goes high, Vres(a) - Vres(b)
+        lappend weights [expr {[dict get $row vres_a] - [dict get $row vres_b]}]
+        set vref [dict get $row vref]
+    }
+    set parameters [blocks::parameters $caps $ota {0 0 0 0 0 0} [dict create residue_offset 0.0 beta [dict get $ota beta]]]
+    dict set parameters noise_rms 0.0
+
+    # Ramp through the model
+    set model_folder [file join $folder model]
+    file mkdir $model_folder
+    model::compile $model_folder
+    set parameter_file [file join $folder model_parameters.txt]
+    model::write_parameters $parameter_file $parameters
+    set ramp [model::ramp $model_folder $parameter_file $vref $weights $points]
+
+    set calibrated [inl::linearity [dict get $ramp measured]]
+    set uncalibrated [inl::linearity [dict get $ramp nominal]]
+
+    set channel [open calib_inl.dat w]
+    puts $channel "code inl_cal_lsb inl_uncal_lsb"
+    set code 1
+    foreach cal [dict get $calibrated profile] uncal [dict get $uncalibrated profile] {
+        puts $channel [format "%d %.4f %.4f" $code $cal $uncal]
+        incr code
+    }
+    close $channel
+
+    foreach unit {0 1 2 3 4 5 6 7} weight $weights {
+        table::figure weight_${unit}_mv [expr {-1e3 * $weight}]
+    }
+    table::figure dnl_cal_lsb [dict get $calibrated dnl]
+    table::figure inl_cal_lsb [dict get $calibrated inl]
+    table::figure inl_uncal_lsb [dict get $uncalibrated inl]
+}
