@@ -52,13 +52,13 @@ testmode: rtl
 # ----------------------------------------------------------------------
 
 # The model benches at typical (calib's first mismatch sample), their files
-# in build/model for the datasheet, and its plots
+# in build/model for the datasheet, and the model's plots in doc/
 model: rtl layout
 	signoff sim signoff/rumdac.toml model --corner tt --out build/model/run.model
 	signoff sim signoff/rumdac.toml calib --corner tt --samples 2 --out build/model/run.calib
 	tclsh model/collect.tcl build/model/run.model/spec/model/tt \
 	    $$(ls -d build/model/run.calib/spec/calib/tt* | head -1) tt build/model
-	$(MAKE) datasheet
+	tclsh doc/datasheet.tcl -model build/model -work build/datasheet -only model
 
 logic:
 	signoff sim signoff/rumdac.toml logic --corner tt --out build/signoff/logic

@@ -107,10 +107,10 @@ proc blocks::ota {parent} {
 # Comparator offsets
 # ----------------------------------------------------------------------
 # The subadc bench's bisection, run in its own folder on this netlist.
-# Four halvings leave 8 mV, well inside the 20 mV that the model's inputs
-# keep from every threshold.
+# Three halvings find each offset within 8 mV, well inside the 20 mV that
+# the model's inputs keep from every threshold.
 
-proc blocks::offsets {parent {steps 4}} {
+proc blocks::offsets {parent {steps 3}} {
     variable root
     set folder [folder $parent subadc]
     set here [pwd]
@@ -141,14 +141,14 @@ proc blocks::offsets {parent {steps 4}} {
 # {vin code}; the first three warm up. The residue is read 0.2 ns before
 # CK2 falls, as the stage bench reads its own.
 
-proc blocks::front {parent conversions} {
+proc blocks::front {parent conversions reltol} {
     variable root
     set folder [folder $parent front]
     set count [llength $conversions]
     set stop [format %.1f [expr {1 + 100 * $count}]]
 
     set deck [deck "model block: sampling network and core, bench-set unit bits"]
-    lappend deck ".options reltol=1e-4"
+    lappend deck ".options reltol=$reltol"
     lappend deck ".include [file join $root bench timing_10m.sp]"
     lappend deck ".param ext=0 tstart=1n tedge=200p vcm_v={vdd/2} vref_v=0.4 vcmi_v=1.1"
     lappend deck ".include [file join $root bench core_env.sp]"
@@ -383,10 +383,10 @@ proc blocks::parameters {caps ota offsets front} {
 # Test-mode weights of the whole stage
 # ----------------------------------------------------------------------
 # Unit s is read in conversions 7+2s (phase a) and 8+2s (phase b) of
-# test_pins.sp, on the next-stage samplers' held outputs. Each unit's
-# capacitance is read from the same loaded deck, where the core is the
-# instance at path, and Vref is the pin difference at the end of the last
-# amplify phase.
+# test_pins.sp, on the next-stage samplers' held outputs (vres) and on the
+# outputs 0.2 ns before CK2 falls (out). Each unit's capacitance is read
+# from the same loaded deck, where the core is the instance at path, and
+# Vref is the pin difference at the end of the last amplify phase.
 
 proc blocks::weights {parent {environment weights_env.sp} {path xdut.xmdac}} {
     variable root
@@ -394,12 +394,12 @@ proc blocks::weights {parent {environment weights_env.sp} {path xdut.xmdac}} {
     set units [units]
     set deck [deck "weights: test-mode weight of every MDAC unit"]
     lappend deck ".include [file join $root bench $environment]"
-    lappend deck .control "save holdp holdn phase vdd vrefp vrefn"
+    lappend deck .control "save holdp holdn vresp vresn phase vdd vrefp vrefn"
     lappend deck "tran 0.5n 2.302u" "meas tran vdd_v find v(vdd) at=1n" "let half = vdd_v / 2"
     lappend deck "meas tran vrefp_v find v(vrefp) at=2297.8n" "meas tran vrefn_v find v(vrefn) at=2297.8n"
     lappend deck "let vref = vrefp_v - vrefn_v"
     lappend deck "let cfp = [mim::expression $units fp $path]" "let cfn = [mim::expression $units fn $path]"
-    lappend deck {echo "unit phase_a phase_b vres_a vres_b csp csn cfp cfn vref" > weights.dat}
+    lappend deck {echo "unit phase_a phase_b vres_a vres_b out_a out_b csp csn cfp cfn vref" > weights.dat}
 
     for {set unit 0} {$unit < 8} {incr unit} {
         set start [expr {1 + (7 + 2 * $unit) * 100}]
@@ -407,18 +407,22 @@ proc blocks::weights {parent {environment weights_env.sp} {path xdut.xmdac}} {
         set held_a [expr {$start + 99}]
         set phase_b [expr {$phase_a + 100}]
         set held_b [expr {$held_a + 100}]
-        lappend deck "unlet pa pb hpa hna hpb hnb"
+        set out_a [expr {$start + 96.8}]
+        set out_b [expr {$out_a + 100}]
+        lappend deck "unlet pa pb hpa hna hpb hnb opa ona opb onb"
+        lappend deck "meas tran opa find v(vresp) at=${out_a}n" "meas tran ona find v(vresn) at=${out_a}n"
+        lappend deck "meas tran opb find v(vresp) at=${out_b}n" "meas tran onb find v(vresn) at=${out_b}n"
         lappend deck "meas tran pa find v(phase) at=${phase_a}n"
         lappend deck "meas tran hpa find v(holdp) at=${held_a}n" "meas tran hna find v(holdn) at=${held_a}n"
         lappend deck "meas tran pb find v(phase) at=${phase_b}n"
         lappend deck "meas tran hpb find v(holdp) at=${held_b}n" "meas tran hnb find v(holdn) at=${held_b}n"
         lappend deck "let phase_a = pa gt half" "let phase_b = pb gt half"
-        lappend deck "let vres_a = hpa - hna" "let vres_b = hpb - hnb"
+        lappend deck "let vres_a = hpa - hna" "let vres_b = hpb - hnb" "let out_a = opa - ona" "let out_b = opb - onb"
         lappend deck "let csp = [mim::expression $units p$unit $path]" "let csn = [mim::expression $units n$unit $path]"
-        lappend deck "echo \"$unit \$&phase_a \$&phase_b \$&vres_a \$&vres_b \$&csp \$&csn \$&cfp \$&cfn \$&vref\" >> weights.dat"
+        lappend deck "echo \"$unit \$&phase_a \$&phase_b \$&vres_a \$&vres_b \$&out_a \$&out_b \$&csp \$&csn \$&cfp \$&cfn \$&vref\" >> weights.dat"
     }
     lappend deck .endc .end
-    set rows [table_run $folder weights $deck weights.dat {unit phase_a phase_b vres_a vres_b csp csn cfp cfn vref}]
+    set rows [table_run $folder weights $deck weights.dat {unit phase_a phase_b vres_a vres_b out_a out_b csp csn cfp cfn vref}]
     if {[llength $rows] != 8} {
         table::fail "weights.dat holds [llength $rows] units, not 8"
     }

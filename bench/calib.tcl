@@ -39,8 +39,11 @@ table::main {
         dict set caps fp [dict get $row cfp]
         dict set caps fn [dict get $row cfn]
         # The back end adds half a weight for a high unit, so it takes the
-        # residue drop as the unit goes high, Vres(a) - Vres(b)
-        lappend weights [expr {[dict get $row vres_a] - [dict get $row vres_b]}]
+        # residue drop as the unit goes high, Vres(a) - Vres(b). The model's
+        # back end reads the OTA's outputs, so the weights are read there
+        # too: the bench's next-stage sampler adds a kick that grows with
+        # the residue and lowers a held weight by about 0.5 % at ss.
+        lappend weights [expr {[dict get $row out_a] - [dict get $row out_b]}]
         set vref [dict get $row vref]
     }
     set parameters [blocks::parameters $caps $ota {0 0 0 0 0 0} [dict create residue_offset 0.0 beta [dict get $ota beta]]]
@@ -54,15 +57,28 @@ table::main {
     model::write_parameters $parameter_file $parameters
     set ramp [model::ramp $model_folder $parameter_file $vref $weights $points]
 
-    set calibrated [inl::linearity [dict get $ramp measured]]
-    set uncalibrated [inl::linearity [dict get $ramp nominal]]
+    # The ramp runs 3 % past full scale at each end. A stage whose weights
+    # do not follow its capacitors loses more codes at the ends than its
+    # gain error would, and still gets a figure.
+    set calibrated [inl::linearity [dict get $ramp measured] 64]
+    set uncalibrated [inl::linearity [dict get $ramp nominal] 64]
 
+    # Each profile starts at its own first code, and a code that one of
+    # them does not reach is written as nan
     set channel [open calib_inl.dat w]
     puts $channel "code inl_cal_lsb inl_uncal_lsb"
-    set code 1
-    foreach cal [dict get $calibrated profile] uncal [dict get $uncalibrated profile] {
-        puts $channel [format "%d %.4f %.4f" $code $cal $uncal]
-        incr code
+    for {set code 1} {$code < 1023} {incr code} {
+        set values {}
+        foreach result [list $calibrated $uncalibrated] {
+            set index [expr {$code - [dict get $result first]}]
+            set profile [dict get $result profile]
+            if {$index >= 0 && $index < [llength $profile]} {
+                lappend values [format %.4f [lindex $profile $index]]
+            } else {
+                lappend values nan
+            }
+        }
+        puts $channel "$code [join $values { }]"
     }
     close $channel
 

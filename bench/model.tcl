@@ -19,8 +19,10 @@ set front {{0 3} {0 3} {0 3} {0 3} {0 2} {0 4} {-0.7 0} {-0.4 1} {-0.2 2} {0.2 4
 # +-497 mV at the measured Vref) once the comparator offsets are added
 set inputs {-0.78 -0.70 -0.62 -0.55 -0.45 -0.38 -0.22 -0.15 -0.05 0.05 0.15 0.22 0.38 0.45 0.62 0.78}
 
-# The transistor residue moved by less than 0.05 mV from 1e-4 to 1e-5
-set reltol 1e-4
+# Solver tolerance of the transistor runs. At tt the 16 stage residues
+# moved by 0.042 mV at most between 3e-4 and 1e-4, and by 0.114 mV at the
+# default 1e-3.
+set reltol 3e-4
 
 # Coherent record at 20 MS/s, -1 dBFS near Nyquist
 set samples   1024
@@ -34,7 +36,7 @@ table::main {
     set ota [blocks::ota $folder]
     set offsets [blocks::offsets $folder]
     set stage [blocks::stage $folder $inputs $reltol]
-    set fit [blocks::front_fit [dict get $stage caps] $ota [blocks::front $folder $front]]
+    set fit [blocks::front_fit [dict get $stage caps] $ota [blocks::front $folder $front $reltol]]
     set parameters [blocks::parameters [dict get $stage caps] $ota $offsets $fit]
 
     # Inputs against the thresholds

@@ -2,7 +2,7 @@
 # datasheet.tcl   Generated tables and plots of the datasheet
 # ----------------------------------------------------------------------
 # Usage: tclsh doc/datasheet.tcl [-signoff DIRS] [-core DIRS] [-model DIR]
-#        [-work DIR] [-doc FILE]
+#        [-work DIR] [-doc FILE] [-only all|model]
 # DIRS is one results folder or a list of them. Each row and each bench
 # run is taken from the first folder that holds it, so a bench run alone
 # with `signoff sim` can stand beside a whole sign-off run.
@@ -1255,9 +1255,9 @@ proc datasheet::main {argv} {
     variable not_run
 
     set options [dict create -signoff build/signoff/rumdac -core build/signoff/mdac_core \
-        -model build/model -work build/datasheet -doc doc/datasheet.md]
+        -model build/model -work build/datasheet -doc doc/datasheet.md -only all]
     if {[llength $argv] % 2 != 0} {
-        table::fail "usage: tclsh doc/datasheet.tcl \[-signoff DIRS\] \[-core DIRS\] \[-model DIR\] \[-work DIR\] \[-doc FILE\]"
+        table::fail "usage: tclsh doc/datasheet.tcl \[-signoff DIRS\] \[-core DIRS\] \[-model DIR\] \[-work DIR\] \[-doc FILE\] \[-only all|model\]"
     }
     foreach {key value} $argv {
         if {![dict exists $options $key]} {
@@ -1272,6 +1272,23 @@ proc datasheet::main {argv} {
     set work $work_dir
     file delete -force $work
     file mkdir $work
+
+    # The model's plots alone, for make model, leaving the text as it is
+    set only [dict get $options -only]
+    if {$only ni {all model}} {
+        table::fail "-only takes all or model, not '$only'"
+    }
+    if {$only eq "model"} {
+        set docdir [file dirname $doc_path]
+        fig_residue $model_dir [file join $docdir residue_transfer.png]
+        fig_inl $model_dir [file join $docdir inl.png]
+        fig_model20 $model_dir [file join $docdir model_spectrum_20msps.png]
+        if {[llength $not_run] > 0} {
+            table::fail "model plots not made: [join $not_run {; }]"
+        }
+        puts "datasheet: model plots in [show $docdir] at commit $commit"
+        return
+    }
 
     set stage_runs [load_runs $signoff_dirs signoff/rumdac.toml]
     set core_runs [load_runs $core_dirs signoff/mdac_core.toml]

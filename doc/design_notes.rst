@@ -171,6 +171,53 @@ full DRC, netgen LVS or the extracted netlist.
   LVS does. Netgen also reads no inline ``;`` or ``$`` comments, so the
   script strips them from its copy of the schematic.
 
+1.7 Model and calibration
+-------------------------
+
+Each failure below was met while the model and calibration benches were
+built, on the extracted core at tt unless a corner is named.
+
+* The first model took its feedback factor from the ota bench (0.178) and a
+  residue offset from the core alone, and missed the stage by 1.23 mV at 16
+  inputs. The same core at +-0.1 V closed its loop with 14 % more error than
+  that feedback factor gives, because the drawn summing nodes carry wiring
+  that the ota bench's schematic network lacks (0.156 effective). With that
+  value the model still missed by 1.07 mV, in a pattern that followed the
+  code and not the residue.
+* The sub-ADC's comparators share the input pins, and their preamplifiers
+  kick them while the MDAC samples. With the sub-ADC beside the core, the
+  residues at +-0.1 V moved by 0.2 mV, and the kick saturates beyond the
+  outer thresholds. The model now takes its offset, feedback factor and a
+  table of sampled-input errors from one block run of the input switches,
+  core and sub-ADC with bench-set unit bits (``blocks::front``): three codes
+  at zero input for the offset and feedback factor, and six inputs with
+  small residues for the input errors. The stage then agreed within
+  0.04 mV at tt.
+* The first model bench through the sign-off tool read 1.33 mV at tt,
+  because the model's sampled noise (0.21 mV rms) was on while it was
+  compared with noiseless transistor runs. The comparison now runs the
+  model without noise, and only the 20 MS/s spectrum takes it.
+* At ngspice's default tolerance the 16 stage residues moved by up to
+  0.114 mV against a run at 1e-4, more than a tenth of the 1 mV row. At
+  3e-4 they moved by 0.042 mV at most, so the model's stage and front runs
+  set 3e-4, which costs about a quarter less than 1e-4.
+* The calibrated weights were first read on the next-stage samplers' held
+  outputs. The sampler's kick grows with the residue, so a held weight was
+  0.37 % below the residue step at ss, and the calibrated INL (0.67 to
+  0.93 LSB over three samples) came out above the uncalibrated one (0.28
+  to 0.34 LSB). The model's back end reads the OTA's outputs, so the
+  calibration reads the weights there too, 0.2 ns before CK2 falls.
+* The calibrated output then stopped short of codes 0 and 1023, because the
+  weights carry the stage's gain error, and the INL measure refused the
+  ramp. Rescaling the digital output to full scale moved transitions by up
+  to half an LSB through the 9-bit back end's resolution (0.46 LSB against
+  0.24 LSB on the same weights at ss). The output is left unscaled, and
+  the INL is taken between the lowest and highest codes reached, at most
+  8 codes from each end.
+* ``load()`` of the stage model wrote every named parameter into ``cf_p``,
+  because Icarus 13 compares strings wrongly in a ``case`` statement. Names
+  are now compared with ``==``, and an index must be one digit.
+
 2. Bench and Tool Failures
 ==========================
 
@@ -213,6 +260,16 @@ These cost runs but were not faults of the circuit.
   1 Gohm, which is comparable to the switch leakage at 105 C. The holds drop
   to 1 Mohm for the sweep only, where capacitors are open and the hold value
   does not enter the gain. The sweep then gave 61.9 dB at ss.
+* The stage, typ and power benches had no largest time step, so they stepped
+  at the 0.5 ns print step through every flat phase. They now pass 2 ns as
+  ``tran``'s fourth argument. At tt the figures stayed within 0.02 mV
+  (stage 3.089 mV, typ 5.645 mV) and power at 1.03 mW. The startup bench
+  keeps its steps, because its figure moved by 0.07 mV at tt against
+  0.07 mV of margin at ss, and the weights bench too, which ran no faster.
+* ngspice prints a failed ``meas`` of a search with no crossing both as an
+  ``Error: measure`` line and as a ``failed!`` line. The command benches
+  let both through for the measures that a deck expects to fail, such as
+  the stage's DAC timing search where no bit moves.
 * Under the ``ngbehavior=hsa`` mode that the sign-off tool sets for the kit,
   the same sweep went into gmin stepping at most of its 1,001 points and
   took 186 s, against 2 s without that mode. With the 1 Mohm holds the ota

@@ -3,9 +3,12 @@
 # ----------------------------------------------------------------------
 # Usage: tclsh measure/inl.tcl TABLE COLUMN [PREFIX]
 # COLUMN of TABLE holds the output codes of a uniform ramp that runs past
-# both ends of the range. The end codes 0 and 1023 take the overrange and
-# are left out. The fit is the endpoint line through the lower edges of
-# codes 1 and 1023, so the LSB is the mean width of codes 1 to 1022.
+# both ends of the range. The lowest and highest codes take the overrange
+# and are left out. A calibrated output with the stage's own gain error
+# stops a few codes short of 0 and 1023, which is a gain error and no
+# nonlinearity, so those ends are the lowest and highest codes reached. The
+# fit is the endpoint line through the lower edges of the codes next to
+# them, so the LSB is the mean width of the codes between.
 
 source [file join [file dirname [info script]] table.tcl]
 
@@ -15,13 +18,21 @@ namespace eval inl {
     # Each code's width is counted in whole hits, so fewer hits than this
     # leave more than 1/8 LSB of error in every DNL figure.
     variable least_hits 8
+
+    # Codes that a gain error may leave unreached at each end, 0.8 %,
+    # unless a caller allows more
+    variable lost 8
 }
 
-# Worst |INL| and |DNL| in LSB, with INL at the lower edge of codes 1 to
-# 1023 (profile) and DNL of codes 1 to 1022
-proc inl::linearity {codes} {
+# Worst |INL| and |DNL| in LSB, with INL at the lower edge of each code
+# from the one above the lowest to the highest (profile, from code first)
+# and DNL of the codes between the lowest and the highest
+proc inl::linearity {codes {lost ""}} {
     variable bits
     variable least_hits
+    if {$lost eq ""} {
+        set lost $inl::lost
+    }
     set top [expr {(1 << $bits) - 1}]
 
     set hits [lrepeat [expr {$top + 1}] 0]
@@ -31,15 +42,23 @@ proc inl::linearity {codes} {
         }
         lset hits $code [expr {[lindex $hits $code] + 1}]
     }
-    foreach end [list 0 $top] {
-        if {[lindex $hits $end] == 0} {
-            table::fail "the ramp never reaches code $end, so the range is not covered"
-        }
+    if {[llength $codes] == 0} {
+        table::fail "the ramp holds no codes"
     }
-    set inner [::tcl::mathop::+ {*}[lrange $hits 1 end-1]]
-    set lsb [expr {double($inner) / ($top - 1)}]
+    set low [::tcl::mathfunc::min {*}$codes]
+    set high [::tcl::mathfunc::max {*}$codes]
+    if {$low > $lost || $high < $top - $lost} {
+        table::fail "the ramp reaches codes $low to $high only, so the range is not covered"
+    }
+    set inner [::tcl::mathop::+ {*}[lrange $hits [expr {$low + 1}] [expr {$high - 1}]]]
+    set lsb [expr {double($inner) / ($high - $low - 1)}]
     if {$lsb < $least_hits} {
         table::fail "[format %.1f $lsb] hits a code are too few, at least $least_hits are needed"
+    }
+    foreach end [list $low $high] {
+        if {[lindex $hits $end] < 0.5 * $lsb} {
+            table::fail "code $end holds [lindex $hits $end] hits, under half a code's mean, so the ramp does not run past it"
+        }
     }
 
     set worst_dnl 0.0
@@ -47,7 +66,7 @@ proc inl::linearity {codes} {
     set edge 0.0
     set profile [list 0.0]
     set dnl {}
-    for {set code 1} {$code < $top} {incr code} {
+    for {set code [expr {$low + 1}]} {$code < $high} {incr code} {
         set width [expr {[lindex $hits $code] / $lsb - 1.0}]
         lappend dnl $width
         set worst_dnl [expr {max($worst_dnl, abs($width))}]
@@ -55,7 +74,8 @@ proc inl::linearity {codes} {
         lappend profile $edge
         set worst_inl [expr {max($worst_inl, abs($edge))}]
     }
-    return [dict create inl $worst_inl dnl $worst_dnl profile $profile dnl_profile $dnl hits_per_code $lsb]
+    return [dict create inl $worst_inl dnl $worst_dnl profile $profile dnl_profile $dnl \
+        hits_per_code $lsb first [expr {$low + 1}]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

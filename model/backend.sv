@@ -57,22 +57,19 @@ module backend (
     endtask
 
     // Digital output D in back-end LSBs (Vref / 256 of residue)
-    // Measured weights carry the stage's own gain error, so the output
-    // would stop short of both end codes. D is scaled by the nominal sum of
-    // weights over the measured sum, a gain correction that leaves the
-    // linearity alone.
+    // Measured weights carry the stage's own gain error, so a calibrated
+    // output stops a few codes short of 0 and 1023. D is not rescaled,
+    // because a gain applied after the 9-bit back end moves transitions by
+    // up to half a 10-bit LSB.
     function automatic real combined(input logic [7:0] bits, input int code, input bit nominal);
         real sum;
         real unit;
-        real total;
         sum = code - 255.5;
-        total = 0.0;
         for (int i = 0; i < 8; i++) begin
             unit = (nominal || !measured) ? vref : weight[i];
-            total += unit;
             sum += (bits[i] ? 1.0 : -1.0) * unit / 2.0 / (vref / 256.0);
         end
-        return sum * 8.0 * vref / total;
+        return sum;
     endfunction
 
     function automatic logic [9:0] output_code(input real sum);

@@ -65,12 +65,42 @@ case inl_missing_code {
     near [dict get [inl::linearity [density_ramp 16 {500 0}]] dnl] 1.0 1e-3
 }
 
+# A gain error of two codes at the top and one at the bottom is no INL
+case inl_gain_error_ends {
+    set result [inl::linearity [density_ramp 16 {0 0 1 40 1022 40 1023 0}]]
+    expr {[near [dict get $result inl] 0.0 1e-12] && [dict get $result first] == 2
+          && [llength [dict get $result profile]] == 1021}
+}
+
 refuses inl_top_end_not_reached {
-    inl::linearity [density_ramp 16 {1023 0}]
+    set widths {}
+    for {set code 1010} {$code < 1024} {incr code} {
+        dict set widths $code 0
+    }
+    inl::linearity [density_ramp 16 $widths]
 }
 
 refuses inl_bottom_end_not_reached {
-    inl::linearity [density_ramp 16 {0 0}]
+    set widths {}
+    for {set code 0} {$code < 12} {incr code} {
+        dict set widths $code 0
+    }
+    inl::linearity [density_ramp 16 $widths]
+}
+
+# A caller may allow more codes lost at the ends
+case inl_lost_allowed {
+    set widths {}
+    for {set code 0} {$code < 12} {incr code} {
+        dict set widths $code 0
+    }
+    dict set widths 12 40
+    near [dict get [inl::linearity [density_ramp 16 $widths] 16] inl] 0.0 1e-12
+}
+
+# A ramp that stops inside the range leaves its last code thin
+refuses inl_ramp_stops_short {
+    inl::linearity [density_ramp 16 {1023 3}]
 }
 
 refuses inl_too_few_hits {
