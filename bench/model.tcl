@@ -4,7 +4,8 @@
 # Run by signoff as a command bench, once a corner. The block runs give
 # the model its parameters at this corner, the whole stage (extracted
 # core) is run at sixteen DC inputs, and the model converts the same
-# inputs. The 20 MS/s SNDR runs the model alone with the ideal back end.
+# inputs. The 20 MS/s SNDR runs the model alone with the ideal back end,
+# and its noise is an estimate from .noise (noise_uv).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench blocks.tcl]

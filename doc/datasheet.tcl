@@ -810,6 +810,15 @@ proc datasheet::check_worst {run row} {
         if {[dict get $entry about] ne $about} continue
         set printed [dict get $entry worst]
         set mine [worst $row $values]
+        # A row with no limit has no worst, and the sign-off table prints
+        # one of its values, which must be among those read here
+        if {![dict exists $row min] && ![dict exists $row max] && $printed ne ""} {
+            foreach value $values {
+                if {abs($value - $printed) <= 1e-4 * max(abs($value), 1e-9)} {
+                    return
+                }
+            }
+        }
         if {$printed eq "" || abs($mine - $printed) > 1e-4 * max(abs($mine), 1e-9)} {
             table::fail "[dict get $run dir]: the worst [dict get $row name] of spec/values.csv is $mine, spec/table.md gives '$printed'"
         }
@@ -981,12 +990,24 @@ proc datasheet::block_calibration {model} {
     return [list [show $path] $text]
 }
 
-proc datasheet::block_parameters {model corners} {
+# Parameters of each corner from the sign-off run's model bench, or from
+# make model where the sign-off run has none
+proc datasheet::block_parameters {runs model corners} {
     set names {}
-    set found 0
     set sources {}
+    set labels {}
     foreach corner $corners {
-        set path [file join $model parameters_$corner.txt]
+        set found [bench_dir $runs model $corner]
+        if {$found ne "" && [file exists [file join [lindex $found 1] model_parameters.txt]]} {
+            lassign $found run folder
+            set path [file join $folder model_parameters.txt]
+            lappend labels "$corner from [run_label $run]"
+        } else {
+            set path [file join $model parameters_$corner.txt]
+            if {[file exists $path]} {
+                lappend labels "$corner from `make model` of [dated $path]"
+            }
+        }
         lappend sources [show $path]
         if {[file exists $path]} {
             set columns($corner) [read_pairs $path]
@@ -995,11 +1016,12 @@ proc datasheet::block_parameters {model corners} {
                     lappend names $name
                 }
             }
-            incr found
+        } else {
+            lappend labels "$corner not run"
         }
     }
-    if {$found == 0} {
-        return [list [join $sources ", "] [missing "model parameters" "no [show $model]/parameters_CORNER.txt exists"]]
+    if {[llength [array names columns]] == 0} {
+        return [list [join $sources ", "] [missing "model parameters" "no model parameters were found for any corner"]]
     }
     set rows {}
     foreach name $names {
@@ -1015,14 +1037,20 @@ proc datasheet::block_parameters {model corners} {
         }
         lappend rows $row
     }
-    set text "The model takes the parameters below at each corner, in SI units, from `make model` ([join [lmap corner $corners {expr {[info exists columns($corner)] ? "$corner of [dated [file join $model parameters_$corner.txt]]" : "$corner not run"}}] {, }], datasheet generated at commit $datasheet::commit).\n\n"
+    # Corners that share a source are named together
+    set groups [dict create]
+    foreach label $labels {
+        regexp {^(\S+) (.*)$} $label -> corner rest
+        dict lappend groups $rest $corner
+    }
+    set parts {}
+    dict for {rest corners_of} $groups {
+        lappend parts "[join $corners_of {, }] $rest"
+    }
+    set text "The model takes the parameters below at each corner, in SI units ([join $parts {; }]).\n\n"
     append text [md_table [list Parameter {*}$corners] $rows]
     return [list [join $sources ", "] $text]
 }
-
-# ----------------------------------------------------------------------
-# Figures
-# ----------------------------------------------------------------------
 
 proc datasheet::model_stamp {path} {
     variable commit
@@ -1314,7 +1342,7 @@ proc datasheet::main {argv} {
     dict set blocks power       [block_power $stage_runs]
     dict set blocks weights     [block_weights $stage_runs]
     dict set blocks calibration [block_calibration $model_dir]
-    dict set blocks parameters  [block_parameters $model_dir $corners]
+    dict set blocks parameters  [block_parameters $stage_runs $model_dir $corners]
     dict set blocks fig_residue [fig_residue $model_dir [file join $docdir residue_transfer.png]]
     dict set blocks fig_settling [fig_settling $stage_runs $timing [file join $docdir residue_settling.png]]
     dict set blocks fig_loop    [fig_loop $stage_runs [file join $docdir ota_loop_gain.png]]

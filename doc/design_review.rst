@@ -111,8 +111,9 @@ names.
        the same loaded stage deck that produced the weights (as ``weights``
        already does for its own ratio), and never derive them from the
        weights.
-     - Not built yet: the calibration bench is listed in ``signoff/pending``
-       with this rule.
+     - ``calib`` reads each unit's and Cf's capacitance from the loaded deck
+       of its own test-mode run (``bench/blocks.tcl``, each MIM found by its
+       nets), and the weights only as measured figures.
 
 2. Findings on the First Cut
 ============================
@@ -229,14 +230,15 @@ the drawn core and the model. The table gives the same columns as the first.
      - Serious
      - One ceiling of 220 CPU minutes for the whole CI, the model fault aimed
        at the calibration bench.
-     - Not built yet: the model and calibration are listed in
-       ``signoff/pending``.
+     - The README's table of bench times from the CI run. The model fault
+       reruns ``calib`` alone at ss.
    * - W3
      - Calibration would see nominal capacitances, because the kit draws MIM
        mismatch inside each instance.
      - Serious
      - As F8. The capacitances are read from the loaded deck.
-     - As F8. The calibration bench itself is not built yet.
+     - As F8, in ``calib`` too: its model is built on the capacitances read
+       from each mismatch sample's own loaded deck.
    * - W4
      - Model agreement at ff rested on the settling miss at ff.
      - Serious

@@ -38,7 +38,8 @@ both configurations in `signoff/`. Every stage bench that reaches the MDAC
 core simulates its extracted netlist (Magic, capacitance only), so the
 source column says extracted. The ota bench measures the OTA and CMFB on
 the schematic with the core's own switch devices around them, as its rows
-say. No figure yet comes from the model, which is not built.
+say. The model and calibration rows come from the real-number model, and
+the logic and flow rows from the controller's RTL and routed layout.
 
 | Row | Limit | Figure | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -48,15 +49,24 @@ say. No figure yet comes from the model, which is not built.
 | CMFB loop phase margin (`ota.cm_pm_deg`) | at least 45 deg | 61.8 deg | ss_cold | schematic | met |
 | Sub-ADC decision error, 10 mismatch samples (`subadc.decision_error_mv`) | at most 60 mV | 28.2 mV | ff, sample 6 | extracted | met |
 | Held-sample SFDR at 4.9 MHz (`sfdr.sfdr_dbc`) | at least 64 dBc | 75.5 dBc (tt 85.7, ss 80.5, ff 91.0) | ss_cold | extracted | met |
-| Test-mode weight ratio error (`weights.ratio_error_pct`) | at most 0.2 % | 0.0138 % | tt | extracted | met |
+| Test-mode weight ratio error (`weights.ratio_error_pct`) | at most 0.2 % | 0.0064 % | tt | extracted | met |
 | Power at 10 MS/s, references excluded (`power.power_mw`) | at most 3 mW | 1.03 mW | tt | extracted | met |
 | Whole stage, 64-conversion sine (`typ.residue_error_mv`) | at most 8 mV | 5.65 mV | tt | extracted | met |
-| Whole stage, 16 conversions across full scale (`stage.residue_error_mv`) | at most 8 mV | 3.97 mV (tt 3.07, ss_cold 3.09, ff 1.55) | ss | extracted | met |
+| Whole stage, 16 conversions across full scale (`stage.residue_error_mv`) | at most 8 mV | 3.98 mV (tt 3.09, ss_cold 3.25, ff 1.56) | ss | extracted | met |
 | Output common mode after power-up (`startup.cm_error_mv`) | at most 20 mV | 19.93 mV (tt 18.85, ss_cold 5.68, ff 14.12) | ss | extracted | met, 0.07 mV of margin |
 | Drawn core's settling error (`core.error_mv`, `signoff/mdac_core.toml`) | at most 0.8 mV | 0.143 mV | ss | extracted | met |
-| Input-switch junction forward bias (`stage.junction_bias_v`, own row) | at most 0.3 V | 0.011 V | ff | extracted | met |
+| Input-switch junction forward bias (`stage.junction_bias_v`, own row) | at most 0.3 V | 0.013 V | tt | extracted | met |
 | Unit bits settled ahead of CK2D (`stage.d_margin_ns`, own row) | at least 1 ns | 2.44 ns | ss_cold | extracted | met |
 | Residue settling error at 20 MS/s (`settle20.error_mv`, stretch) | at most 0.8 mV | 10.8 mV (tt 2.08, ss_cold 6.00, ff 0.76) | ss | extracted | missed, stretch |
+| Model against the stage at 16 DC inputs (`model.residue_error_mv`) | at most 1 mV | 0.363 mV (tt 0.040, ss 0.107, ff 0.077) | ss_cold | model against extracted | met |
+| INL after calibration, 3 mismatch samples (`calib.inl_cal_lsb`) | at most 1 LSB | 0.509 LSB (samples 0.329, 0.509, 0.421) | ss, sample 2 | model on extracted capacitances | met |
+| INL with nominal weights, same samples (`calib.inl_uncal_lsb`, reported) | no limit | 0.343 LSB (samples 0.297, 0.278, 0.343) | ss, sample 3 | model on extracted capacitances | reported |
+| SNDR at 20 MS/s (`model.sndr_20msps_db`, stretch) | at least 58 dB | 58.9 dB (tt 60.0, ss_cold 60.2, ff 60.3) | ss | model | met, stretch |
+| Controller testbench failures (`logic.failures`) | 0 | 0 | none | RTL | met |
+| Controller outputs unknown after reset (`logic.unknown_outputs`) | 0 | 0 | none | RTL | met |
+| Routing violations of the controller (`flow.route_violations`) | 0 | 0 | none | routed layout | met |
+| Setup slack, slow and fast corners, 5 % derate (`flow.setup_slack_ns`) | at least 0 ns | 0.220 ns | slow | routed layout | met |
+| Hold slack, slow and fast corners, 5 % derate (`flow.hold_slack_ns`) | at least 0 ns | 0.349 ns | fast | routed layout | met |
 
 The sign-off tool labels every row of the stage configuration
 (`signoff/rumdac.toml`, kind models) as schematic. The netlist that each
@@ -88,12 +98,10 @@ given below for each corner, from the same run.
 | Slew current a side (uA) | 35.8 | 35.6 | 34.6 | 36.2 |
 | Output common mode at the operating point (V) | 0.907 | 0.863 | 0.859 | 0.960 |
 
-Rows that are not met or not built yet are listed in `signoff/pending`, which
-`make check` prints. The real-number model, the calibration bench, the
-controller's logic bench, reset test and OpenROAD flow, two of the four
-planted faults and the datasheet are not built yet. The design review and
-its coverage are in `doc/design_review.rst`, and every design failure met
-with its cause and fix in `doc/design_notes.rst`.
+Rows that are not met are listed in `signoff/pending`, which `make check`
+prints. The design review and its coverage are in `doc/design_review.rst`,
+every design failure met with its cause and fix in `doc/design_notes.rst`,
+and the stage's datasheet in `doc/datasheet.md`.
 
 ### 2.1 Drawn MDAC core
 
@@ -122,7 +130,55 @@ read the same figures.
 | Error 5 ns before CK2 falls (mV) | 0.155 | 0.207 | 0.072 | 0.129 |
 | Next-stage sampler kick (mV) | 0.67 | 0.74 | 0.08 | 3.06 |
 
-### 2.2 Runs outside CI
+### 2.2 Model, calibration and controller
+
+The real-number model (`model/stage_model.sv`, with the ideal 9-bit back end
+of `model/backend.sv` and the driver `model/model_tb.sv`) runs in Icarus. It
+samples the input, decides six thresholds with their comparator offsets,
+takes the unit bits from `rtl/controller.sv`, and forms the residue by
+charge balance from the unit and feedback capacitances, the OTA's static
+input error and the feedback factor, then settles it over the amplify
+window with the measured time constant. The model bench makes its block
+runs at each corner: the ota bench for the OTA's error, time constant, slew
+current and the noise estimate from `.noise`, the subadc bench for the
+comparator offsets, and the input switches, core and sub-ADC with
+bench-set unit bits for the residue offset, the feedback factor and a table
+of sampled-input errors. It then runs the whole stage (extracted core) at 16
+DC inputs 38 mV or more from every threshold and compares the model with it.
+The table gives the figures of the CI run of this release.
+
+| Figure | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| Model against the stage (mV) | 0.040 | 0.107 | 0.363 | 0.077 |
+| SNDR at 20 MS/s, noise estimated from `.noise` (dB) | 60.0 | 58.9 | 60.2 | 60.3 |
+| Feedback factor of the drawn core | 0.158 | 0.155 | 0.163 | 0.158 |
+| Residue offset (mV) | -0.72 | -0.90 | -0.72 | -0.03 |
+| Settling time constant (ns) | 2.70 | 3.37 | 2.00 | 2.20 |
+| Sampled noise, input-referred (uV rms) | 209 | 224 | 196 | 197 |
+
+The calib bench runs test mode at ss on each of three mismatch samples, reads
+the eight weights on the OTA's outputs and every unit's capacitance from the
+same loaded deck, builds the model on those capacitances, and converts a ramp
+of 16 points a code. The calibrated INL (0.33 to 0.51 LSB) is no better than
+the uncalibrated one (0.28 to 0.34 LSB), because the drawn units already
+match closely and the 9-bit back end's step is half a 10-bit LSB
+(`doc/design_notes.rst`, section 1.7). The controller's testbench
+(`bench/logic_tb.sv`) made 1,435 checks with no failure, and its reset test
+left no output unknown. The routed controller has no violation and 0.22 ns
+of setup slack at the slow corner (1.6 V, -40 C) with the 5 % derate.
+
+The four planted faults of `signoff/rumdac.toml` and `signoff/mdac_core.toml`
+are listed below. Each is a patch of `tests/faults/` that the sign-off tool
+applies to a copy, and each was caught in the CI run.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `fault_circuit_short_bench` | One OTA cascode drawn 4.8 um wide in place of 48 um | `ota_gain` at every corner |
+| `fault_circuit_model` | Unit 5's sampling switch gated from the booster's top plate | `inl_calibrated` at ss (36.2 LSB without mismatch in a bench run) |
+| `layout_plate_via` | The via where each bottom-plate wire leaves the capacitor array left out of `layout/mdac.tcl` | LVS of `make layout` |
+| `fault_logic` | The test phase register reset to a in place of b | `logic_bench` (324 failures in a bench run) |
+
+### 2.3 Runs outside CI
 
 The runs below are make targets that CI does not run. Their figures are
 recorded here and in `doc/design_review.rst`.
@@ -151,6 +207,10 @@ folder that holds `sky130A`.
 | `make layout` | Draws the MDAC core, runs DRC, LVS and extraction in `build/layout`, and redraws `doc/mdac_core.png`. |
 | `make check` | Builds the controller netlist and the drawn core, runs the measurement tests, runs `signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. This is the test command that CI runs. |
 | `make testmode CAP=3` | Runs the stage in test mode at typical and prints the weight of unit 3 and its fraction of all weights. |
+| `make model` | Runs the model and calib benches at typical (calib on its first mismatch sample), gathers their files in `build/model` and draws the model's curves in `doc/`. |
+| `make datasheet` | Regenerates the tables and plots of `doc/datasheet.md` from the results of `make check` in `build/signoff` and of `make model` in `build/model`. |
+| `make logic` | Runs the controller's self-checking testbench and reset test in Icarus. |
+| `make flow` | Runs the controller through the OpenROAD flow in `build/flow` and prints its routing violations and slacks. |
 | `make crossed` | Runs the ota, startup, stage and subadc benches at the crossed corners of `corners/crossed.toml`. |
 | `make mismatch` | Runs the stage bench at typical with five fixed-seed mismatch samples. |
 | `make skew` | Runs the settling circuit with CK2D 200 ps early, on time and late. |
@@ -168,40 +228,55 @@ project is built on, and `.ci/run` installs the Debian packages among them.
 | Yosys with read_slang | Synthesis of the controller to sky130_fd_sc_hd. |
 | Magic 8.3 and Netgen 1.5 | Drawing, DRC, extraction and LVS of the MDAC core. |
 | KLayout 0.30 | The plot of the drawn core in `doc/`. |
-| tclsh 8.6 with tcllib (Debian `tcl`, `tcllib`) | Measurement code, its tests, the controller's SPICE netlist, and the sub-ADC and weights benches. |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | The real-number model, the controller's testbench and its reset test. |
+| OpenROAD with OpenROAD-flow-scripts (`FLOW_HOME`) | The controller's place and route on sky130hd and its slow and fast timing. |
+| gnuplot (Debian `gnuplot-nox`) | The plots of `make model` and `make datasheet`. CI draws none. |
+| tclsh 8.6 with tcllib (Debian `tcl`, `tcllib`) | Measurement code, its tests, the controller's SPICE netlist, the command benches (subadc, weights, model, calib, logic, flow) and the datasheet generator. |
 | SKY130 PDK (`sky130A` under `PDK_ROOT`) | Device models and standard cells. |
 
 ## 5. Run Times
 
-The CPU times below are the user time that the shell's `time` reported
-around `signoff sim ... --corner tt` on commit d4da2f5, which differs from
-the CI run's commit only in how the weights script prints its figures (ss for
-subadc, two samples, halved). They were taken with about fourteen
-simulations sharing the 8 cores, so they read high against a quiet machine.
-A bench runs once for each corner of its row, and subadc once for each of
-its 20 mismatch samples.
+The CI run of this release, `.ci/run` on a clean clone of commit 0db55a0
+with an empty HOME and 8 cores, ended SIGNOFF PASS for both configurations
+and took 62.5 minutes of wall time and 356 CPU minutes (user plus system, as
+`time` reported them). That is over the budget of 220 CPU minutes and 30
+minutes on 8 cores, and on a 2-core machine of the same speed it would
+exceed CI's 120-minute limit. `make model` ran beside it for its first 23
+minutes. Later commits change documents, comments and the datasheet
+generator.
 
-| Bench | Corners, samples | CPU time of one run |
-|---|---|---|
-| ota | 4 | 0.6 min |
-| settle | 4 | 2.7 min |
-| settle20 | 4 | 2.6 min |
-| core (`signoff/mdac_core.toml`) | 4 | 2.2 min |
-| subadc | ss, ff x 10 | 1.5 min |
-| sfdr | 4 | 9.0 min |
-| weights | tt | 10.2 min |
-| power | tt | 2.8 min |
-| typ | tt | 14.5 min |
-| stage | 4 | 5.0 min |
-| startup | 4 | 2.6 min |
-| make layout | none | 0.3 min |
+The times below are the wall time of one run in that CI run, from the first
+to the last file of its run folder. Each run is one ngspice thread, and 8 to
+16 runs shared the 8 cores, so a run's time is close to its CPU time or
+above it. The benches of the previous release took 1.3 to 3 times less a
+run in its CI run (settle 2.7, subadc 1.5, sfdr 9.0 and typ 14.5 minutes),
+and sfdr, subadc and settle simulate the same circuits at the same
+tolerances as then, so the machine may account for part of the overrun.
+That was not measured apart. The
+model, calib and flow benches and the model fault add 70 of the 421
+run-minutes.
 
-The CI run of this release, `.ci/run` on a clean clone of commit 12684e5
-with an empty HOME and 8 cores, took 24.5 minutes of wall time and 144.4 CPU
-minutes (user plus system, as `time` reported them), and ended SIGNOFF PASS
-for `signoff/mdac_core.toml` and SIGNOFF OPEN for `signoff/rumdac.toml`, open
-only on the rows of `signoff/pending`. The two configurations run side by
-side. A first clean-clone run of commit 2a3dde8, on a machine shared with
-two other simulations, gave the same figures in 30.5 minutes and 163.6 CPU
-minutes. Later commits changed documents, comments, the measurement script's
-structure and make targets outside CI.
+| Bench | Corners, samples | Time of one run | Runs in all |
+|---|---|---|---|
+| ota | 4 | 2.5 to 9.1 min | 18.1 min |
+| settle | 4 | 8.1 min | 32.4 min |
+| settle20 | 4 | 4.7 min | 18.8 min |
+| core (`signoff/mdac_core.toml`) | 4 | 8.0 min | 31.9 min |
+| subadc | ss, ff x 10 | 4.5 min | 90.7 min |
+| sfdr | 4 | 19.3 min | 77.2 min |
+| weights | tt | 13.4 min | 13.4 min |
+| calib | ss x 3 | 4.5 min | 13.6 min |
+| power | tt | 3.6 min | 3.6 min |
+| typ | tt | 19.4 min | 19.4 min |
+| stage | 4 | 6.3 min | 25.4 min |
+| startup | 4 | 4.0 min | 15.9 min |
+| model | 4 | 10.3 min | 41.2 min |
+| logic | none | under 0.1 min | under 0.1 min |
+| flow | none | 3.1 min | 3.1 min |
+| Faults: ota fault at 4 corners, model fault on calib at ss x 3, logic fault | | 1.2 and 3.9 min | 16.3 min |
+| make layout | none | 0.3 min | 0.3 min |
+
+The longest runs are sfdr (up to 20.8 minutes, over the 20-minute aim for
+one run) and typ (19.4 minutes). The sub-ADC's twenty bisection runs and the
+four sfdr runs take 40 % of the whole, and they are where a shorter CI must
+start.

@@ -131,43 +131,54 @@ netlist (Magic, capacitance only). The ota bench runs the OTA and CMFB on the
 schematic, with the core's own switch devices around them. Rows marked
 stretch gate nothing.
 
-<!-- generated spec: by doc/datasheet.tcl from /tmp/datasheet_part/core/spec/table.md, /tmp/datasheet_part/core/spec/values.csv, /tmp/datasheet_part/ota/spec/table.md, /tmp/datasheet_part/ota/spec/values.csv, /tmp/datasheet_part/ota3/spec/table.md, /tmp/datasheet_part/ota3/spec/values.csv, /tmp/datasheet_part/power/spec/table.md, /tmp/datasheet_part/power/spec/values.csv, /tmp/datasheet_part/settle/spec/table.md, /tmp/datasheet_part/settle/spec/values.csv, /tmp/datasheet_part/sfdr/spec/table.md, /tmp/datasheet_part/sfdr/spec/values.csv, /tmp/datasheet_part/weights/spec/table.md, /tmp/datasheet_part/weights/spec/values.csv, signoff/mdac_core.toml, signoff/rumdac.toml -->
+<!-- generated spec: by doc/datasheet.tcl from build/signoff/mdac_core/spec/table.md, build/signoff/mdac_core/spec/values.csv, build/signoff/rumdac/spec/table.md, build/signoff/rumdac/spec/values.csv, signoff/mdac_core.toml, signoff/rumdac.toml -->
 The table below gives every row of the specification and the project's own rows, with the worst figure over the corners and samples of each row. The margin is the distance from the nearest limit. The source is read from the netlist that each bench simulated.
 
 | Row | Limit | Worst | Corner | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| Differential residue error after a full-scale step at 10 MS/s, against the same stage with a 1 us amplify phase (transistors, extracted MDAC core once drawn) (`settle.error_mv`) | at most 0.8 mV | 0.0799 mV | tt | 0.7201 mV | extracted | met |
+| Differential residue error after a full-scale step at 10 MS/s, against the same stage with a 1 us amplify phase (transistors, extracted MDAC core once drawn) (`settle.error_mv`) | at most 0.8 mV | 0.1426 mV | ss | 0.6574 mV | extracted | met |
 | Lowest OTA DC gain over the full 1.6 Vpp differential residue swing (transistor schematic) (`ota.gain_min_db`) | at least 60 dB | 62.119 dB | ss | 2.119 dB | schematic | met |
 | Differential loop phase margin at the stage feedback factor with its real loads (transistor schematic) (`ota.pm_deg`) | at least 60 deg | 83.046 deg | ff | 23.05 deg | schematic | met |
-| Worst input-referred comparator offset before trim plus aperture error at a 4.9 MHz full-scale input, fixed-seed mismatch (transistor schematic) (`subadc.decision_error_mv`) | at most 60 mV |  |  |  |  | not run |
-| Held-sample SFDR with a 1.6 Vpp differential input at 4.9 MHz (transistor schematic) (`sfdr.sfdr_dbc`) | at least 64 dBc | 85.718 dBc | tt | 21.72 dBc | extracted | met |
+| Worst input-referred comparator offset before trim plus aperture error at a 4.9 MHz full-scale input, fixed-seed mismatch (transistor schematic) (`subadc.decision_error_mv`) | at most 60 mV | 28.232 mV | ff sample 6 | 31.77 mV | extracted | met |
+| Held-sample SFDR with a 1.6 Vpp differential input at 4.9 MHz (transistor schematic) (`sfdr.sfdr_dbc`) | at least 64 dBc | 75.469 dBc | ss_cold | 11.47 dBc | extracted | met |
 | Worst relative error of a capacitor pair's test-mode weight fraction against its capacitance fraction (transistors, extracted MDAC core once drawn) (`weights.ratio_error_pct`) | at most 0.2 % | 0.0064078 % | tt | 0.1936 % | extracted | met |
-| Worst INL magnitude at 10 bits after calibration with test-mode weights from a mismatched transistor run (model) (`calib.inl_cal_lsb`) | at most 1 LSB |  |  |  |  | not run |
-| Worst INL magnitude at 10 bits with nominal weights, reported without a limit (model) (`calib.inl_uncal_lsb`) | none |  |  |  |  | not run, stretch |
-| Supply power at 10 MS/s with the references excluded (transistor schematic) (`power.power_mw`) | at most 3 mW | 1.0325 mW | tt | 1.967 mW | extracted | met |
-| Differential residue error after a full-scale step at 20 MS/s, against the same stage with a 1 us amplify phase (transistors, extracted MDAC core once drawn) (`settle20.error_mv`) | at most 0.8 mV |  |  |  |  | not run, stretch |
-| SNDR at 20 MS/s with the ideal 9-bit back end (model) (`model.sndr_20msps_db`) | at least 58 dB |  |  |  |  | not run, stretch |
-| Worst residue error against 4\*Vin - m\*Vref for the code chosen, over 64 conversions of a 1.6 Vpp sine (transistor schematic) (`typ.residue_error_mv`) | at most 8 mV |  |  |  |  | not run |
-| Worst residue error against 4\*Vin - m\*Vref for the code chosen, over 16 conversions across full scale (transistor schematic) (`stage.residue_error_mv`) | at most 8 mV |  |  |  |  | not run |
+| Worst INL magnitude at 10 bits after calibration with test-mode weights from a mismatched transistor run (model) (`calib.inl_cal_lsb`) | at most 1 LSB | 0.50885 LSB | ss sample 2 | 0.4911 LSB | model | met |
+| Worst INL magnitude at 10 bits with nominal weights, reported without a limit (model) (`calib.inl_uncal_lsb`) | none | 0.3426 LSB | ss sample 3 | none | model | measured, stretch |
+| Supply power at 10 MS/s with the references excluded (transistor schematic) (`power.power_mw`) | at most 3 mW | 1.0326 mW | tt | 1.967 mW | extracted | met |
+| Differential residue error after a full-scale step at 20 MS/s, against the same stage with a 1 us amplify phase (transistors, extracted MDAC core once drawn) (`settle20.error_mv`) | at most 0.8 mV | 10.791 mV | ss | -9.991 mV | extracted | missed, stretch |
+| SNDR at 20 MS/s with the ideal 9-bit back end (model) (`model.sndr_20msps_db`) | at least 58 dB | 58.913 dB | ss | 0.9131 dB | model | met, stretch |
+| Worst residue error against 4\*Vin - m\*Vref for the code chosen, over 64 conversions of a 1.6 Vpp sine (transistor schematic) (`typ.residue_error_mv`) | at most 8 mV | 5.645 mV | tt | 2.355 mV | extracted | met |
+| Worst residue error against 4\*Vin - m\*Vref for the code chosen, over 16 conversions across full scale (transistor schematic) (`stage.residue_error_mv`) | at most 8 mV | 3.982 mV | ss | 4.018 mV | extracted | met |
 | Common-mode feedback loop phase margin in the amplify phase (transistor schematic) (`ota.cm_pm_deg`) | at least 45 deg | 61.825 deg | ss_cold | 16.82 deg | schematic | met |
-| OTA output common mode against VCM at the end of the fifth amplify phase after a 1 us supply ramp (transistor schematic) (`startup.cm_error_mv`) | at most 20 mV |  |  |  |  | not run |
-| Worst residue difference between the model and the transistor schematic at 16 DC inputs, each 20 mV or more from any threshold (`model.residue_error_mv`) | at most 1 mV |  |  |  |  | not run |
-| Failed checks of the controller self-checking bench around the model (RTL) (`logic.failures`) | at most 0 |  |  |  |  | not run |
-| Controller outputs unknown after reset in Icarus (RTL) (`logic.unknown_outputs`) | at most 0 |  |  |  |  | not run |
-| Controller violations left after detailed routing (routed layout) (`flow.route_violations`) | at most 0 |  |  |  |  | not run |
-| Controller worst setup slack of the slow and fast corners with a 5% derate (routed layout) (`flow.setup_slack_ns`) | at least 0 ns |  |  |  |  | not run |
-| Controller worst hold slack of the slow and fast corners with a 5% derate (routed layout) (`flow.hold_slack_ns`) | at least 0 ns |  |  |  |  | not run |
-| Worst forward bias of any input-switch junction over full-scale conversions (transistor schematic) (`stage.junction_bias_v`) | at most 0.3 V |  |  |  |  | not run |
-| Time from the last unit bit settling to CK2D rise (transistor schematic) (`stage.d_margin_ns`) | at least 1 ns |  |  |  |  | not run |
-| Differential residue error of the drawn MDAC core after a full-scale step at 10 MS/s, against the same core with a 1 us amplify phase (extracted) (`core.error_mv`) | at most 0.8 mV | 0.0799 mV | tt | 0.7201 mV | extracted | met |
+| OTA output common mode against VCM at the end of the fifth amplify phase after a 1 us supply ramp (transistor schematic) (`startup.cm_error_mv`) | at most 20 mV | 19.933 mV | ss | 0.0675 mV | extracted | met |
+| Worst residue difference between the model and the transistor schematic at 16 DC inputs, each 20 mV or more from any threshold (`model.residue_error_mv`) | at most 1 mV | 0.36334 mV | ss_cold | 0.6367 mV | model | met |
+| Failed checks of the controller self-checking bench around the model (RTL) (`logic.failures`) | at most 0 | 0  | tt | 0 | RTL | met |
+| Controller outputs unknown after reset in Icarus (RTL) (`logic.unknown_outputs`) | at most 0 | 0  | tt | 0 | RTL | met |
+| Controller violations left after detailed routing (routed layout) (`flow.route_violations`) | at most 0 | 0  | tt | 0 | routed layout | met |
+| Controller worst setup slack of the slow and fast corners with a 5% derate (routed layout) (`flow.setup_slack_ns`) | at least 0 ns | 0.22 ns | tt | 0.22 ns | routed layout | met |
+| Controller worst hold slack of the slow and fast corners with a 5% derate (routed layout) (`flow.hold_slack_ns`) | at least 0 ns | 0.349 ns | tt | 0.349 ns | routed layout | met |
+| Worst forward bias of any input-switch junction over full-scale conversions (transistor schematic) (`stage.junction_bias_v`) | at most 0.3 V | 0.012672 V | tt | 0.2873 V | extracted | met |
+| Time from the last unit bit settling to CK2D rise (transistor schematic) (`stage.d_margin_ns`) | at least 1 ns | 2.4383 ns | ss_cold | 1.438 ns | extracted | met |
+| Differential residue error of the drawn MDAC core after a full-scale step at 10 MS/s, against the same core with a 1 us amplify phase (extracted) (`core.error_mv`) | at most 0.8 mV | 0.1426 mV | ss | 0.6574 mV | extracted | met |
 
 The rows measured at more than one corner read as below at each corner (the worst sample where a row has samples).
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
+| `settle.error_mv` (mV) | 0.0799 | 0.1426 | 0.0189 | 0.08 |
 | `ota.gain_min_db` (dB) | 66.76 | 62.12 | 66.72 | 67.99 |
 | `ota.pm_deg` (deg) | 85.11 | 87 | 94.97 | 83.05 |
+| `subadc.decision_error_mv` (mV) |  | 24 |  | 28.23 |
+| `sfdr.sfdr_dbc` (dBc) | 85.72 | 80.5 | 75.47 | 91 |
+| `settle20.error_mv` (mV) | 2.075 | 10.79 | 6.004 | 0.7604 |
+| `model.sndr_20msps_db` (dB) | 59.96 | 58.91 | 60.15 | 60.26 |
+| `stage.residue_error_mv` (mV) | 3.089 | 3.982 | 3.252 | 1.561 |
 | `ota.cm_pm_deg` (deg) | 81.12 | 74.42 | 61.82 | 84.79 |
+| `startup.cm_error_mv` (mV) | 18.85 | 19.93 | 5.679 | 14.12 |
+| `model.residue_error_mv` (mV) | 0.04033 | 0.1066 | 0.3633 | 0.07667 |
+| `stage.junction_bias_v` (V) | 0.01267 | 0.003684 | 0.00894 | 0.01143 |
+| `stage.d_margin_ns` (ns) | 2.771 | 2.491 | 2.438 | 2.961 |
+| `core.error_mv` (mV) | 0.0799 | 0.1426 | 0.0189 | 0.08 |
 <!-- end generated spec -->
 
 ## 6. Power
@@ -175,10 +186,10 @@ The rows measured at more than one corner read as below at each corner (the wors
 The power of the stage is taken from the VDD pin alone. The references, VCM,
 VCMI, the clocks and the input come from their own sources.
 
-<!-- generated power: by doc/datasheet.tcl from /tmp/datasheet_part/power/spec/power/tt/run.log, /tmp/datasheet_part/ota/spec/ota/tt/run.log, /tmp/datasheet_part/ota3/spec/ota/ss/run.log, /tmp/datasheet_part/ota3/spec/ota/ss_cold/run.log, /tmp/datasheet_part/ota3/spec/ota/ff/run.log -->
-The whole stage draws 1.033 mW from VDD at 10 MS/s and tt, the references, VCM and VCMI excluded (extracted core, `signoff sim signoff/rumdac.toml power` in /tmp/datasheet_part/power, spec/values.csv of 2026-12-20 14:56 UTC, a bench run, not a sign-off, datasheet generated at commit f505c2e + uncommitted changes).
+<!-- generated power: by doc/datasheet.tcl from build/signoff/rumdac/spec/power/tt/run.log, build/signoff/rumdac/spec/ota/tt/run.log, build/signoff/rumdac/spec/ota/ss/run.log, build/signoff/rumdac/spec/ota/ss_cold/run.log, build/signoff/rumdac/spec/ota/ff/run.log -->
+The whole stage draws 1.033 mW from VDD at 10 MS/s and tt, the references, VCM and VCMI excluded (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes).
 
-The OTA and CMFB alone draw the power below in the ota bench's settled transient (schematic, `signoff sim signoff/rumdac.toml ota` in /tmp/datasheet_part/ota, spec/values.csv of 2026-12-20 14:31 UTC, a bench run, not a sign-off, datasheet generated at commit f505c2e + uncommitted changes; `signoff sim signoff/rumdac.toml ota` in /tmp/datasheet_part/ota3, spec/values.csv of 2026-12-20 14:50 UTC, a bench run, not a sign-off, datasheet generated at commit f505c2e + uncommitted changes).
+The OTA and CMFB alone draw the power below in the ota bench's settled transient (schematic, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes).
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
@@ -211,8 +222,8 @@ prints the weight of unit 3 and its fraction of all weights. The bench reads
 each unit's capacitance from the same netlist, and the specification holds
 every weight fraction within 0.2 % of its capacitance fraction.
 
-<!-- generated weights: by doc/datasheet.tcl from /tmp/datasheet_part/weights/spec/weights/tt/weights/weights.dat -->
-The weights of one run of the weights bench at tt are listed below (extracted core, `signoff sim signoff/rumdac.toml weights` in /tmp/datasheet_part/weights, spec/values.csv of 2026-12-20 15:04 UTC, a bench run, not a sign-off, datasheet generated at commit f505c2e + uncommitted changes). The worst relative error of a weight fraction against its capacitance fraction is 0.0064 %.
+<!-- generated weights: by doc/datasheet.tcl from build/signoff/rumdac/spec/weights/tt/weights/weights.dat -->
+The weights of one run of the weights bench at tt are listed below (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes). The worst relative error of a weight fraction against its capacitance fraction is 0.0064 %.
 
 | Unit | Vres(a) (mV) | Vres(b) (mV) | W (mV) | Weight fraction | Capacitance fraction |
 |---|---|---|---|---|---|
@@ -233,23 +244,103 @@ of an ideal 9-bit back end, which converts the residue over 1.6 Vpp.
 
     D = B + w0 d0 + w1 d1 + ... + w7 d7
 
-The unit weights wi are in LSB of the back end. Nominal weights are all equal
-to Vref over the back end's LSB. Calibrated weights are the measured -Wi over
-the back end's LSB, so each unit's own capacitor error is removed. INL is
-given in LSB of 10 bits over the 1.6 Vpp input.
+The unit weights wi are in LSB of the back end (Vref/256 of residue), and
+a constant sets the code of zero input. Nominal weights are all equal to
+Vref over the back end's LSB. Calibrated weights are the measured -Wi over
+the back end's LSB, so each unit's own capacitor error is removed. The
+10-bit output is D halved and offset to mid-scale. It is not rescaled,
+because a gain applied after the 9-bit back end would move transitions by up
+to half a 10-bit LSB, so a calibrated output keeps the stage's gain error and
+stops a few codes short of 0 and 1023. INL is given in LSB of 10 bits over
+the 1.6 Vpp input, between the lowest and highest codes reached.
+
+The calib bench measures the weights of one mismatch sample in test mode at
+ss, on the stage's input switches, core and controller (the comparators do
+nothing in test mode), and reads them on the OTA's outputs, where the
+model's back end reads the residue. The model built on the capacitances of
+the same loaded deck then converts a ramp of 16 points a code.
 
 <!-- generated calibration: by doc/datasheet.tcl from build/model/figures_tt.txt -->
-Not run: build/model/figures_tt.txt does not exist.
+The model at tt reads an INL of 0.2947 LSB after calibration and 0.255 LSB with nominal weights (model, `make model`, build/model/figures_tt.txt of 2026-12-20 16:20 UTC, datasheet generated at commit 0db55a0 + uncommitted changes). The row of the specification is judged at ss on three mismatch samples, in section 5.
 <!-- end generated calibration -->
 
 ## 9. Model Parameters
 
 The real-number model in `model/` takes its parameters from block
 simulations at the same corner, and is compared with the transistor stage at
-16 DC inputs, each at least 20 mV from any threshold.
+16 DC inputs, each at least 20 mV from any threshold. The residue follows
+from charge balance on the summing nodes.
 
-<!-- generated parameters: by doc/datasheet.tcl from build/model/parameters_tt.txt, build/model/parameters_ss.txt, build/model/parameters_ss_cold.txt, build/model/parameters_ff.txt -->
-Not run: no build/model/parameters_CORNER.txt exists.
+    Vres = Voff + sum gi (Vin + e(Vin) - si Vref) - eOTA(Vres) / beta
+
+Here gi is unit i's Cs/Cf (the mean of both sides), si is +1 for a high unit
+and -1 for a low one, e(Vin) is the sampled-input error and eOTA(V) the
+OTA's input error at output V. The residue then settles from its reset
+value over the amplify window, slewing first. The parameters and the block
+run behind each are listed below.
+
+| Parameter | Meaning | Block run |
+|---|---|---|
+| `cs_p0`..`cs_n7`, `cf_p`, `cf_n` | Unit and feedback capacitances with their wiring coupling | Read from the stage run's loaded deck, each MIM found by its nets |
+| `ota_e1`, `ota_e2`, `ota_e3` | OTA input error eOTA(V) = e1 V + e2 V^2 + e3 V^3 over the swing | ota bench, DC sweep |
+| `tau` | Closed-loop settling time constant | ota bench, loop crossover |
+| `slew` | Differential slew rate, the slew current into an estimated load | ota bench, second OTA |
+| `residue_offset`, `beta` | Residue offset and feedback factor | Input switches, core and sub-ADC with bench-set unit bits, three codes at zero input |
+| `input_point0`..`6`, `input_error0`..`6` | Sampled-input error e(Vin), linear between the points | The same block run, six inputs with small residues |
+| `comp_offset0`..`5` | Comparator offsets, input-referred | subadc bench's bisection, three halvings |
+| `noise_rms` | Sampled noise, input-referred, an estimate from `.noise` | ota bench's network, track and amplify phases |
+
+<!-- generated parameters: by doc/datasheet.tcl from build/signoff/rumdac/spec/model/tt/model_parameters.txt, build/signoff/rumdac/spec/model/ss/model_parameters.txt, build/signoff/rumdac/spec/model/ss_cold/model_parameters.txt, build/signoff/rumdac/spec/model/ff/model_parameters.txt -->
+The model takes the parameters below at each corner, in SI units (tt, ss, ss_cold, ff from `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes).
+
+| Parameter | tt | ss | ss_cold | ff |
+|---|---|---|---|---|
+| `cs_p0` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cs_p1` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cs_p2` | 5.253e-14 | 6.042e-14 | 6.042e-14 | 4.535e-14 |
+| `cs_p3` | 5.255e-14 | 6.044e-14 | 6.044e-14 | 4.537e-14 |
+| `cs_p4` | 5.254e-14 | 6.042e-14 | 6.042e-14 | 4.536e-14 |
+| `cs_p5` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cs_p6` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cs_p7` | 5.256e-14 | 6.045e-14 | 6.045e-14 | 4.538e-14 |
+| `cf_p` | 1.051e-13 | 1.209e-13 | 1.209e-13 | 9.073e-14 |
+| `cs_n0` | 5.255e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cs_n1` | 5.255e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cs_n2` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.536e-14 |
+| `cs_n3` | 5.256e-14 | 6.045e-14 | 6.045e-14 | 4.538e-14 |
+| `cs_n4` | 5.253e-14 | 6.042e-14 | 6.042e-14 | 4.536e-14 |
+| `cs_n5` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cs_n6` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cs_n7` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
+| `cf_n` | 1.051e-13 | 1.209e-13 | 1.209e-13 | 9.073e-14 |
+| `ota_e1` | 0.0003392 | 0.0003461 | 0.0003048 | 0.0003677 |
+| `ota_e2` | -2.437e-08 | -3.621e-08 | -2.773e-08 | -2.343e-08 |
+| `ota_e3` | 4.92e-05 | 0.0001181 | 4.533e-05 | 3.07e-05 |
+| `tau` | 2.703e-09 | 3.367e-09 | 1.999e-09 | 2.204e-09 |
+| `slew` | 1.852e+08 | 1.788e+08 | 1.742e+08 | 1.926e+08 |
+| `residue_offset` | -0.0007194 | -0.0008981 | -0.0007152 | -2.553e-05 |
+| `beta` | 0.1579 | 0.155 | 0.1632 | 0.1578 |
+| `input_point0` | -0.7 | -0.7 | -0.7 | -0.7 |
+| `input_error0` | 0.0002029 | 0.0002894 | 0.0002617 | 5.566e-05 |
+| `input_point1` | -0.4 | -0.4 | -0.4 | -0.4 |
+| `input_error1` | 0.0001986 | 0.0002894 | 0.0002991 | 9.6e-05 |
+| `input_point2` | -0.2 | -0.2 | -0.2 | -0.2 |
+| `input_error2` | 0.000123 | 0.0002129 | 0.0003182 | 5.936e-05 |
+| `input_point3` | 0 | 0 | 0 | 0 |
+| `input_error3` | 0 | 0 | 0 | 0 |
+| `input_point4` | 0.2 | 0.2 | 0.2 | 0.2 |
+| `input_error4` | -9.815e-05 | -0.0001606 | -0.0002778 | -2.488e-05 |
+| `input_point5` | 0.4 | 0.4 | 0.4 | 0.4 |
+| `input_error5` | -0.000169 | -0.0002326 | -0.0002511 | -5.907e-05 |
+| `input_point6` | 0.7 | 0.7 | 0.7 | 0.7 |
+| `input_error6` | -0.0001779 | -0.0002254 | -0.0001913 | -2.266e-05 |
+| `comp_offset0` | 0.008 | 0.008 | 0.008 | 0.008 |
+| `comp_offset1` | 0.008 | 0.008 | 0.008 | 0.008 |
+| `comp_offset2` | 0.008 | 0.008 | 0.008 | 0.008 |
+| `comp_offset3` | -0.008 | -0.008 | -0.008 | -0.008 |
+| `comp_offset4` | -0.008 | -0.008 | -0.008 | -0.008 |
+| `comp_offset5` | -0.008 | -0.008 | -0.008 | -0.008 |
+| `noise_rms` | 0.0002095 | 0.0002239 | 0.0001963 | 0.0001974 |
 <!-- end generated parameters -->
 
 ## 10. Characteristic Curves
@@ -257,43 +348,49 @@ Not run: no build/model/parameters_CORNER.txt exists.
 ### 10.1 Residue Transfer Curve
 
 <!-- generated fig_residue: by doc/datasheet.tcl from build/model/residue_tt.dat -->
-Not run: build/model/residue_tt.dat does not exist.
+![Residue transfer curve](residue_transfer.png)
+
+Figure 1. Residue against the differential input at tt at 16 DC inputs. The line joins the model's residues within each code, and the points are the transistor stage's. The lower panel gives the model less the transistors, at most 0.040 mV in this file. Source: model and transistors, `make model`, build/model/residue_tt.dat of 2026-12-20 16:13 UTC, datasheet generated at commit 0db55a0 + uncommitted changes.
 <!-- end generated fig_residue -->
 
 ### 10.2 Residue Settling
 
-<!-- generated fig_settling: by doc/datasheet.tcl from /tmp/datasheet_part/settle/spec/settle/tt/settle_wave0, /tmp/datasheet_part/settle/spec/settle/tt/settle_wave1 -->
+<!-- generated fig_settling: by doc/datasheet.tcl from build/signoff/rumdac/spec/settle/tt/settle_wave0, build/signoff/rumdac/spec/settle/tt/settle_wave1 -->
 ![Residue settling](residue_settling.png)
 
-Figure 1. Differential residue of conversions 5 (to -FS), 6 (to +FS) and 7 (to -FS) of the settle bench at tt, from CK2 rise. Conversions 5 and 7 take the same step from the output reset. CK2D rises 3.5 ns later (bench/timing_10m.sp), and the next stage samples at CK2 fall. The lower panel gives the output's distance from the reference run's output, whose amplify phase lasts 1 us. At 0.2 ns before CK2 falls the worst is 0.102 mV (`error_late_mv`). Source: extracted core, `signoff sim signoff/rumdac.toml settle` in /tmp/datasheet_part/settle, spec/values.csv of 2026-12-20 14:36 UTC, a bench run, not a sign-off, datasheet generated at commit f505c2e + uncommitted changes.
+Figure 2. Differential residue of conversions 5 (to -FS), 6 (to +FS) and 7 (to -FS) of the settle bench at tt, from CK2 rise. Conversions 5 and 7 take the same step from the output reset. CK2D rises 3.5 ns later (bench/timing_10m.sp), and the next stage samples at CK2 fall. The lower panel gives the output's distance from the reference run's output, whose amplify phase lasts 1 us. At 0.2 ns before CK2 falls the worst is 0.102 mV (`error_late_mv`). Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes.
 <!-- end generated fig_settling -->
 
 ### 10.3 OTA Loop Gain
 
-<!-- generated fig_loop: by doc/datasheet.tcl from /tmp/datasheet_part/ota/spec/ota/tt/loopdm.txt, /tmp/datasheet_part/ota3/spec/ota/ss/loopdm.txt, /tmp/datasheet_part/ota3/spec/ota/ss_cold/loopdm.txt, /tmp/datasheet_part/ota3/spec/ota/ff/loopdm.txt -->
+<!-- generated fig_loop: by doc/datasheet.tcl from build/signoff/rumdac/spec/ota/tt/loopdm.txt, build/signoff/rumdac/spec/ota/ss/loopdm.txt, build/signoff/rumdac/spec/ota/ss_cold/loopdm.txt, build/signoff/rumdac/spec/ota/ff/loopdm.txt -->
 ![OTA loop gain and phase](ota_loop_gain.png)
 
-Figure 2. Differential loop gain of the OTA at the stage's feedback factor with its real loads, by Middlebrook's injection, at tt, ss, ss_cold, ff. The phase margin is 180 degrees plus the phase where the gain crosses 0 dB. Source: schematic OTA and CMFB with the core's switch devices, `signoff sim signoff/rumdac.toml ota` in /tmp/datasheet_part/ota, spec/values.csv of 2026-12-20 14:31 UTC, a bench run, not a sign-off, datasheet generated at commit f505c2e + uncommitted changes; `signoff sim signoff/rumdac.toml ota` in /tmp/datasheet_part/ota3, spec/values.csv of 2026-12-20 14:50 UTC, a bench run, not a sign-off, datasheet generated at commit f505c2e + uncommitted changes.
+Figure 3. Differential loop gain of the OTA at the stage's feedback factor with its real loads, by Middlebrook's injection, at tt, ss, ss_cold, ff. The phase margin is 180 degrees plus the phase where the gain crosses 0 dB. Source: schematic OTA and CMFB with the core's switch devices, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes.
 <!-- end generated fig_loop -->
 
 ### 10.4 INL Before and After Calibration
 
 <!-- generated fig_inl: by doc/datasheet.tcl from build/model/inl_tt.dat -->
-Not run: build/model/inl_tt.dat does not exist.
+![INL before and after calibration](inl.png)
+
+Figure 4. INL of the model at tt with nominal weights and after calibration with test-mode weights. Source: model, `make model`, build/model/inl_tt.dat of 2026-12-20 16:20 UTC, datasheet generated at commit 0db55a0 + uncommitted changes.
 <!-- end generated fig_inl -->
 
 ### 10.5 Held-Sample Spectrum
 
-<!-- generated fig_held: by doc/datasheet.tcl from /tmp/datasheet_part/sfdr/spec/sfdr/tt/sfdr.dat -->
+<!-- generated fig_held: by doc/datasheet.tcl from build/signoff/rumdac/spec/sfdr/tt/sfdr.dat -->
 ![Held-sample spectrum](held_spectrum.png)
 
-Figure 3. Spectrum of 100 held samples (the summing-node charge frozen at CK1 fall) of a 1.6 Vpp sine with 49 cycles in the record, at 10 MS/s and tt, with no window. The SFDR is 85.72 dBc. Source: extracted core, `signoff sim signoff/rumdac.toml sfdr` in /tmp/datasheet_part/sfdr, spec/values.csv of 2026-12-20 14:47 UTC, a bench run, not a sign-off, datasheet generated at commit f505c2e + uncommitted changes.
+Figure 5. Spectrum of 100 held samples (the summing-node charge frozen at CK1 fall) of a 1.6 Vpp sine with 49 cycles in the record, at 10 MS/s and tt, with no window. The SFDR is 85.72 dBc. Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes.
 <!-- end generated fig_held -->
 
 ### 10.6 Model Spectrum at 20 MS/s
 
 <!-- generated fig_model20: by doc/datasheet.tcl from build/model/spectrum_20msps_tt.dat -->
-Not run: build/model/spectrum_20msps_tt.dat does not exist.
+![Model spectrum at 20 MS/s](model_spectrum_20msps.png)
+
+Figure 6. Output spectrum of the model with the ideal 9-bit back end at 20 MS/s and tt. The SNDR is 59.96 dB (build/model/figures_tt.txt). Source: model, `make model`, build/model/spectrum_20msps_tt.dat of 2026-12-20 16:13 UTC, datasheet generated at commit 0db55a0 + uncommitted changes.
 <!-- end generated fig_model20 -->
 
 ### 10.7 Drawn MDAC Core
@@ -301,7 +398,7 @@ Not run: build/model/spectrum_20msps_tt.dat does not exist.
 <!-- generated fig_core: by doc/datasheet.tcl from doc/mdac_core.png -->
 ![Drawn MDAC core](mdac_core.png)
 
-Figure 4. The MDAC core as `make layout` draws it with Magic (layout/mdac.tcl), plotted with KLayout. No corner applies. Source: drawn layout, doc/mdac_core.png of 2026-12-20 14:27 UTC, datasheet generated at commit f505c2e + uncommitted changes.
+Figure 7. The MDAC core as `make layout` draws it with Magic (layout/mdac.tcl), plotted with KLayout. No corner applies. Source: drawn layout, doc/mdac_core.png of 2026-12-20 15:58 UTC, datasheet generated at commit 0db55a0 + uncommitted changes.
 <!-- end generated fig_core -->
 
 ## 11. Sources
@@ -312,17 +409,18 @@ markers and the plots in `doc/`, from the results that `make check` and
 `SIGNOFF_DIR`, `CORE_DIR` and `MODEL_DIR`. A figure whose results do not
 exist is written as not run.
 
+This edition was generated from the sign-off results of the CI run of
+commit 0db55a0 (`.ci/run` in a clean clone with an empty HOME), copied into
+`build/signoff`, and from `make model` on the same sources. The commits after
+0db55a0 change documents, comments and this generator, and no circuit,
+bench or model.
+
 <!-- generated runs: by doc/datasheet.tcl from report.json and spec/values.csv of each folder -->
-The generated parts of this datasheet were read from the results below, at commit f505c2e + uncommitted changes.
+The generated parts of this datasheet were read from the results below, at commit 0db55a0 + uncommitted changes.
 
 | Configuration | Folder | Run | Date | Verdict |
 |---|---|---|---|---|
-| signoff/rumdac.toml | /tmp/datasheet_part/ota | `signoff sim signoff/rumdac.toml ota` | spec/values.csv of 2026-12-20 14:31 UTC | a bench run, not a sign-off |
-| signoff/rumdac.toml | /tmp/datasheet_part/ota3 | `signoff sim signoff/rumdac.toml ota` | spec/values.csv of 2026-12-20 14:50 UTC | a bench run, not a sign-off |
-| signoff/rumdac.toml | /tmp/datasheet_part/settle | `signoff sim signoff/rumdac.toml settle` | spec/values.csv of 2026-12-20 14:36 UTC | a bench run, not a sign-off |
-| signoff/rumdac.toml | /tmp/datasheet_part/sfdr | `signoff sim signoff/rumdac.toml sfdr` | spec/values.csv of 2026-12-20 14:47 UTC | a bench run, not a sign-off |
-| signoff/rumdac.toml | /tmp/datasheet_part/power | `signoff sim signoff/rumdac.toml power` | spec/values.csv of 2026-12-20 14:56 UTC | a bench run, not a sign-off |
-| signoff/rumdac.toml | /tmp/datasheet_part/weights | `signoff sim signoff/rumdac.toml weights` | spec/values.csv of 2026-12-20 15:04 UTC | a bench run, not a sign-off |
-| signoff/mdac_core.toml | /tmp/datasheet_part/core | `signoff sim signoff/mdac_core.toml core` | spec/values.csv of 2026-12-20 15:00 UTC | a bench run, not a sign-off |
-| make model | build/model | not run |  |  |
+| signoff/rumdac.toml | build/signoff/rumdac | `signoff run signoff/rumdac.toml` | report.json of 2026-12-20 17:05 UTC | SIGNOFF PASS |
+| signoff/mdac_core.toml | build/signoff/mdac_core | `signoff run signoff/mdac_core.toml` | report.json of 2026-12-20 17:05 UTC | SIGNOFF PASS |
+| make model | build/model | `make model` | newest file of 2026-12-20 16:20 UTC |  |
 <!-- end generated runs -->
