@@ -206,9 +206,11 @@ the drawn core and the model. The table gives the same columns as the first.
      - The settling benches run the core with its input switches, the
        sub-ADC bench leaves out the amplify phase, sfdr runs the sampling
        network, and benches set the largest time step.
-     - The CI run of this release (README, section 5): 24.5 minutes of wall
-       time and 144.4 CPU minutes on 8 cores, against 160. No single run
-       took over 20 minutes.
+     - The CI run of the release before the model: 24.5 minutes of wall
+       time and 144.4 CPU minutes on 8 cores, against 160, and no run over
+       20 minutes. The CI run of this release with the model (README,
+       section 5) took 62.5 minutes and 356 CPU minutes, over the 220 of
+       W2, and one sfdr run took 20.8 minutes. Open.
    * - F8
      - On the extracted core the weights bench could not find its capacitors
        by name, and w and l in the netlist give only nominal values.
@@ -231,7 +233,9 @@ the drawn core and the model. The table gives the same columns as the first.
      - One ceiling of 220 CPU minutes for the whole CI, the model fault aimed
        at the calibration bench.
      - The README's table of bench times from the CI run. The model fault
-       reruns ``calib`` alone at ss.
+       reruns ``calib`` alone at ss. The model, calib and flow benches and
+       the model fault took 70 run-minutes, inside the estimate, but the
+       whole CI took 356 CPU minutes against the 220 ceiling. Open.
    * - W3
      - Calibration would see nominal capacitances, because the kit draws MIM
        mismatch inside each instance.
