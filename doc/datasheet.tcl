@@ -1207,9 +1207,12 @@ proc datasheet::fig_model20 {model png} {
     if {![file exists $path]} {
         return [list [show $path] [figure_missing $png "20 MS/s model spectrum" "[show $path] does not exist"]]
     }
+    # The DC bin holds the output's mid-scale code, which is no signal
     set data {}
     foreach row [table::read $path {bin dbfs}] {
-        lappend data [list [dict get $row bin] [dict get $row dbfs]]
+        if {[dict get $row bin] > 0} {
+            lappend data [list [dict get $row bin] [dict get $row dbfs]]
+        }
     }
     plot spectrum.gp $png [dict create datafile [write_data model_spectrum.dat $data] \
         ylabel "Level (dBFS)" xlabel "Bin" bottom -160 \

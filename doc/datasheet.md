@@ -187,9 +187,9 @@ The power of the stage is taken from the VDD pin alone. The references, VCM,
 VCMI, the clocks and the input come from their own sources.
 
 <!-- generated power: by doc/datasheet.tcl from build/signoff/rumdac/spec/power/tt/run.log, build/signoff/rumdac/spec/ota/tt/run.log, build/signoff/rumdac/spec/ota/ss/run.log, build/signoff/rumdac/spec/ota/ss_cold/run.log, build/signoff/rumdac/spec/ota/ff/run.log -->
-The whole stage draws 1.033 mW from VDD at 10 MS/s and tt, the references, VCM and VCMI excluded (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes).
+The whole stage draws 1.033 mW from VDD at 10 MS/s and tt, the references, VCM and VCMI excluded (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes).
 
-The OTA and CMFB alone draw the power below in the ota bench's settled transient (schematic, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes).
+The OTA and CMFB alone draw the power below in the ota bench's settled transient (schematic, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes).
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
@@ -223,7 +223,7 @@ each unit's capacitance from the same netlist, and the specification holds
 every weight fraction within 0.2 % of its capacitance fraction.
 
 <!-- generated weights: by doc/datasheet.tcl from build/signoff/rumdac/spec/weights/tt/weights/weights.dat -->
-The weights of one run of the weights bench at tt are listed below (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes). The worst relative error of a weight fraction against its capacitance fraction is 0.0064 %.
+The weights of one run of the weights bench at tt are listed below (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes). The worst relative error of a weight fraction against its capacitance fraction is 0.0064 %.
 
 | Unit | Vres(a) (mV) | Vres(b) (mV) | W (mV) | Weight fraction | Capacitance fraction |
 |---|---|---|---|---|---|
@@ -261,7 +261,7 @@ model's back end reads the residue. The model built on the capacitances of
 the same loaded deck then converts a ramp of 16 points a code.
 
 <!-- generated calibration: by doc/datasheet.tcl from build/model/figures_tt.txt -->
-The model at tt reads an INL of 0.2947 LSB after calibration and 0.255 LSB with nominal weights (model, `make model`, build/model/figures_tt.txt of 2026-12-20 16:20 UTC, datasheet generated at commit 0db55a0 + uncommitted changes). The row of the specification is judged at ss on three mismatch samples, in section 5.
+The model at tt reads an INL of 0.2947 LSB after calibration and 0.255 LSB with nominal weights (model, `make model`, build/model/figures_tt.txt of 2026-12-20 16:20 UTC, datasheet generated at commit cab539f + uncommitted changes). The row of the specification is judged at ss on three mismatch samples, in section 5.
 <!-- end generated calibration -->
 
 ## 9. Model Parameters
@@ -291,7 +291,7 @@ run behind each are listed below.
 | `noise_rms` | Sampled noise, input-referred, an estimate from `.noise` | ota bench's network, track and amplify phases |
 
 <!-- generated parameters: by doc/datasheet.tcl from build/signoff/rumdac/spec/model/tt/model_parameters.txt, build/signoff/rumdac/spec/model/ss/model_parameters.txt, build/signoff/rumdac/spec/model/ss_cold/model_parameters.txt, build/signoff/rumdac/spec/model/ff/model_parameters.txt -->
-The model takes the parameters below at each corner, in SI units (tt, ss, ss_cold, ff from `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes).
+The model takes the parameters below at each corner, in SI units (tt, ss, ss_cold, ff from `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes).
 
 | Parameter | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
@@ -350,7 +350,7 @@ The model takes the parameters below at each corner, in SI units (tt, ss, ss_col
 <!-- generated fig_residue: by doc/datasheet.tcl from build/model/residue_tt.dat -->
 ![Residue transfer curve](residue_transfer.png)
 
-Figure 1. Residue against the differential input at tt at 16 DC inputs. The line joins the model's residues within each code, and the points are the transistor stage's. The lower panel gives the model less the transistors, at most 0.040 mV in this file. Source: model and transistors, `make model`, build/model/residue_tt.dat of 2026-12-20 16:13 UTC, datasheet generated at commit 0db55a0 + uncommitted changes.
+Figure 1. Residue against the differential input at tt at 16 DC inputs. The line joins the model's residues within each code, and the points are the transistor stage's. The lower panel gives the model less the transistors, at most 0.040 mV in this file. Source: model and transistors, `make model`, build/model/residue_tt.dat of 2026-12-20 16:13 UTC, datasheet generated at commit cab539f + uncommitted changes.
 <!-- end generated fig_residue -->
 
 ### 10.2 Residue Settling
@@ -358,7 +358,7 @@ Figure 1. Residue against the differential input at tt at 16 DC inputs. The line
 <!-- generated fig_settling: by doc/datasheet.tcl from build/signoff/rumdac/spec/settle/tt/settle_wave0, build/signoff/rumdac/spec/settle/tt/settle_wave1 -->
 ![Residue settling](residue_settling.png)
 
-Figure 2. Differential residue of conversions 5 (to -FS), 6 (to +FS) and 7 (to -FS) of the settle bench at tt, from CK2 rise. Conversions 5 and 7 take the same step from the output reset. CK2D rises 3.5 ns later (bench/timing_10m.sp), and the next stage samples at CK2 fall. The lower panel gives the output's distance from the reference run's output, whose amplify phase lasts 1 us. At 0.2 ns before CK2 falls the worst is 0.102 mV (`error_late_mv`). Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes.
+Figure 2. Differential residue of conversions 5 (to -FS), 6 (to +FS) and 7 (to -FS) of the settle bench at tt, from CK2 rise. Conversions 5 and 7 take the same step from the output reset. CK2D rises 3.5 ns later (bench/timing_10m.sp), and the next stage samples at CK2 fall. The lower panel gives the output's distance from the reference run's output, whose amplify phase lasts 1 us. At 0.2 ns before CK2 falls the worst is 0.102 mV (`error_late_mv`). Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes.
 <!-- end generated fig_settling -->
 
 ### 10.3 OTA Loop Gain
@@ -366,7 +366,7 @@ Figure 2. Differential residue of conversions 5 (to -FS), 6 (to +FS) and 7 (to -
 <!-- generated fig_loop: by doc/datasheet.tcl from build/signoff/rumdac/spec/ota/tt/loopdm.txt, build/signoff/rumdac/spec/ota/ss/loopdm.txt, build/signoff/rumdac/spec/ota/ss_cold/loopdm.txt, build/signoff/rumdac/spec/ota/ff/loopdm.txt -->
 ![OTA loop gain and phase](ota_loop_gain.png)
 
-Figure 3. Differential loop gain of the OTA at the stage's feedback factor with its real loads, by Middlebrook's injection, at tt, ss, ss_cold, ff. The phase margin is 180 degrees plus the phase where the gain crosses 0 dB. Source: schematic OTA and CMFB with the core's switch devices, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes.
+Figure 3. Differential loop gain of the OTA at the stage's feedback factor with its real loads, by Middlebrook's injection, at tt, ss, ss_cold, ff. The phase margin is 180 degrees plus the phase where the gain crosses 0 dB. Source: schematic OTA and CMFB with the core's switch devices, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes.
 <!-- end generated fig_loop -->
 
 ### 10.4 INL Before and After Calibration
@@ -374,7 +374,7 @@ Figure 3. Differential loop gain of the OTA at the stage's feedback factor with 
 <!-- generated fig_inl: by doc/datasheet.tcl from build/model/inl_tt.dat -->
 ![INL before and after calibration](inl.png)
 
-Figure 4. INL of the model at tt with nominal weights and after calibration with test-mode weights. Source: model, `make model`, build/model/inl_tt.dat of 2026-12-20 16:20 UTC, datasheet generated at commit 0db55a0 + uncommitted changes.
+Figure 4. INL of the model at tt with nominal weights and after calibration with test-mode weights. Source: model, `make model`, build/model/inl_tt.dat of 2026-12-20 16:20 UTC, datasheet generated at commit cab539f + uncommitted changes.
 <!-- end generated fig_inl -->
 
 ### 10.5 Held-Sample Spectrum
@@ -382,7 +382,7 @@ Figure 4. INL of the model at tt with nominal weights and after calibration with
 <!-- generated fig_held: by doc/datasheet.tcl from build/signoff/rumdac/spec/sfdr/tt/sfdr.dat -->
 ![Held-sample spectrum](held_spectrum.png)
 
-Figure 5. Spectrum of 100 held samples (the summing-node charge frozen at CK1 fall) of a 1.6 Vpp sine with 49 cycles in the record, at 10 MS/s and tt, with no window. The SFDR is 85.72 dBc. Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit 0db55a0 + uncommitted changes.
+Figure 5. Spectrum of 100 held samples (the summing-node charge frozen at CK1 fall) of a 1.6 Vpp sine with 49 cycles in the record, at 10 MS/s and tt, with no window. The SFDR is 85.72 dBc. Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes.
 <!-- end generated fig_held -->
 
 ### 10.6 Model Spectrum at 20 MS/s
@@ -390,7 +390,7 @@ Figure 5. Spectrum of 100 held samples (the summing-node charge frozen at CK1 fa
 <!-- generated fig_model20: by doc/datasheet.tcl from build/model/spectrum_20msps_tt.dat -->
 ![Model spectrum at 20 MS/s](model_spectrum_20msps.png)
 
-Figure 6. Output spectrum of the model with the ideal 9-bit back end at 20 MS/s and tt. The SNDR is 59.96 dB (build/model/figures_tt.txt). Source: model, `make model`, build/model/spectrum_20msps_tt.dat of 2026-12-20 16:13 UTC, datasheet generated at commit 0db55a0 + uncommitted changes.
+Figure 6. Output spectrum of the model with the ideal 9-bit back end at 20 MS/s and tt. The SNDR is 59.96 dB (build/model/figures_tt.txt). Source: model, `make model`, build/model/spectrum_20msps_tt.dat of 2026-12-20 16:13 UTC, datasheet generated at commit cab539f + uncommitted changes.
 <!-- end generated fig_model20 -->
 
 ### 10.7 Drawn MDAC Core
@@ -398,7 +398,7 @@ Figure 6. Output spectrum of the model with the ideal 9-bit back end at 20 MS/s 
 <!-- generated fig_core: by doc/datasheet.tcl from doc/mdac_core.png -->
 ![Drawn MDAC core](mdac_core.png)
 
-Figure 7. The MDAC core as `make layout` draws it with Magic (layout/mdac.tcl), plotted with KLayout. No corner applies. Source: drawn layout, doc/mdac_core.png of 2026-12-20 15:58 UTC, datasheet generated at commit 0db55a0 + uncommitted changes.
+Figure 7. The MDAC core as `make layout` draws it with Magic (layout/mdac.tcl), plotted with KLayout. No corner applies. Source: drawn layout, doc/mdac_core.png of 2026-12-20 15:58 UTC, datasheet generated at commit cab539f + uncommitted changes.
 <!-- end generated fig_core -->
 
 ## 11. Sources
@@ -416,7 +416,7 @@ commit 0db55a0 (`.ci/run` in a clean clone with an empty HOME), copied into
 bench or model.
 
 <!-- generated runs: by doc/datasheet.tcl from report.json and spec/values.csv of each folder -->
-The generated parts of this datasheet were read from the results below, at commit 0db55a0 + uncommitted changes.
+The generated parts of this datasheet were read from the results below, at commit cab539f + uncommitted changes.
 
 | Configuration | Folder | Run | Date | Verdict |
 |---|---|---|---|---|
