@@ -209,8 +209,8 @@ the drawn core and the model. The table gives the same columns as the first.
      - The CI run of the release before the model: 24.5 minutes of wall
        time and 144.4 CPU minutes on 8 cores, against 160, and no run over
        20 minutes. The CI run of this release with the model (README,
-       section 5) took 62.5 minutes and 356 CPU minutes, over the 220 of
-       W2, and one sfdr run took 20.8 minutes. Open.
+       section 5) took 55.9 minutes and 333 CPU minutes, over the 220 of
+       W2, and one sfdr run of an earlier run took 20.8 minutes. Open.
    * - F8
      - On the extracted core the weights bench could not find its capacitors
        by name, and w and l in the netlist give only nominal values.
@@ -234,8 +234,8 @@ the drawn core and the model. The table gives the same columns as the first.
        at the calibration bench.
      - The README's table of bench times from the CI run. The model fault
        reruns ``calib`` alone at ss. The model, calib and flow benches and
-       the model fault took 70 run-minutes, inside the estimate, but the
-       whole CI took 356 CPU minutes against the 220 ceiling. Open.
+       the model fault took 72 run-minutes, inside the estimate, but the
+       whole CI took 333 CPU minutes against the 220 ceiling. Open.
    * - W3
      - Calibration would see nominal capacitances, because the kit draws MIM
        mismatch inside each instance.

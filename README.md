@@ -236,47 +236,49 @@ project is built on, and `.ci/run` installs the Debian packages among them.
 
 ## 5. Run Times
 
-The CI run of this release, `.ci/run` on a clean clone of commit 0db55a0
+The CI run of this release, `.ci/run` on a clean clone of commit dde2d12
 with an empty HOME and 8 cores, ended SIGNOFF PASS for both configurations
-and took 62.5 minutes of wall time and 356 CPU minutes (user plus system, as
+and took 55.9 minutes of wall time and 333 CPU minutes (user plus system, as
 `time` reported them). That is over the budget of 220 CPU minutes and 30
 minutes on 8 cores, and on a 2-core machine of the same speed it would
-exceed CI's 120-minute limit. `make model` ran beside it for its first 23
-minutes. Later commits change documents, comments and the datasheet
-generator.
+exceed CI's 120-minute limit. An earlier clean-clone run of commit 0db55a0,
+with `make model` beside it for its first 23 minutes, gave the same figures
+in 62.5 minutes and 356 CPU minutes. The results of section 2 and the
+datasheet were read from that earlier run, and the run of dde2d12 printed
+the same values in every row. The commits between the two change
+documents, comments and the datasheet generator.
 
-The times below are the wall time of one run in that CI run, from the first
-to the last file of its run folder. Each run is one ngspice thread, and 8 to
-16 runs shared the 8 cores, so a run's time is close to its CPU time or
-above it. The benches of the previous release took 1.3 to 3 times less a
-run in its CI run (settle 2.7, subadc 1.5, sfdr 9.0 and typ 14.5 minutes),
-and sfdr, subadc and settle simulate the same circuits at the same
+The times below are the wall time of one run in the run of dde2d12, from the
+first to the last file of its run folder. Each run is one ngspice thread,
+and 8 to 16 runs shared the 8 cores, so a run's time is close to its CPU
+time or above it. The benches of the previous release took 1.3 to 3 times
+less a run in its CI run (settle 2.7, subadc 1.5, sfdr 9.0 and typ 14.5
+minutes), and sfdr, subadc and settle simulate the same circuits at the same
 tolerances as then, so the machine may account for part of the overrun.
-That was not measured apart. The
-model, calib and flow benches and the model fault add 70 of the 421
-run-minutes.
+That was not measured apart. The model, calib and flow benches and the
+model fault add 72 of the 370 run-minutes.
 
 | Bench | Corners, samples | Time of one run | Runs in all |
 |---|---|---|---|
-| ota | 4 | 2.5 to 9.1 min | 18.1 min |
-| settle | 4 | 8.1 min | 32.4 min |
-| settle20 | 4 | 4.7 min | 18.8 min |
-| core (`signoff/mdac_core.toml`) | 4 | 8.0 min | 31.9 min |
-| subadc | ss, ff x 10 | 4.5 min | 90.7 min |
-| sfdr | 4 | 19.3 min | 77.2 min |
-| weights | tt | 13.4 min | 13.4 min |
-| calib | ss x 3 | 4.5 min | 13.6 min |
-| power | tt | 3.6 min | 3.6 min |
-| typ | tt | 19.4 min | 19.4 min |
-| stage | 4 | 6.3 min | 25.4 min |
-| startup | 4 | 4.0 min | 15.9 min |
-| model | 4 | 10.3 min | 41.2 min |
+| ota | 4 | 1.4 to 7.2 min | 13.2 min |
+| settle | 4 | 6.7 min | 27.0 min |
+| settle20 | 4 | 3.8 min | 15.1 min |
+| core (`signoff/mdac_core.toml`) | 4 | 6.7 min | 26.6 min |
+| subadc | ss, ff x 10 | 3.4 min | 67.9 min |
+| sfdr | 4 | 17.1 min | 68.2 min |
+| weights | tt | 11.8 min | 11.8 min |
+| calib | ss x 3 | 4.4 min | 13.1 min |
+| power | tt | 3.0 min | 3.0 min |
+| typ | tt | 18.6 min | 18.6 min |
+| stage | 4 | 6.7 min | 26.9 min |
+| startup | 4 | 3.8 min | 15.2 min |
+| model | 4 | 10.9 min | 43.4 min |
 | logic | none | under 0.1 min | under 0.1 min |
-| flow | none | 3.1 min | 3.1 min |
-| Faults: ota fault at 4 corners, model fault on calib at ss x 3, logic fault | | 1.2 and 3.9 min | 16.3 min |
+| flow | none | 2.9 min | 2.9 min |
+| Faults: ota fault at 4 corners, model fault on calib at ss x 3, logic fault | | 1.2 and 4.1 min | 17.2 min |
 | make layout | none | 0.3 min | 0.3 min |
 
-The longest runs are sfdr (up to 20.8 minutes, over the 20-minute aim for
-one run) and typ (19.4 minutes). The sub-ADC's twenty bisection runs and the
-four sfdr runs take 40 % of the whole, and they are where a shorter CI must
-start.
+The longest runs are typ (18.6 minutes) and sfdr (up to 18.9 minutes, and
+20.8 minutes in the run of 0db55a0, over the 20-minute aim for one run).
+The sub-ADC's twenty bisection runs and the four sfdr runs take 37 % of the
+whole, and they are where a shorter CI must start.
