@@ -40,6 +40,29 @@ proc blocks::deck {title} {
     return [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
 }
 
+# Deck of a bench file whose first line is a title: the title replaced,
+# the sign-off header and netlist put in front
+proc blocks::from_bench {path title} {
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+    set folder [file dirname [file normalize $path]]
+    set deck [deck $title]
+    foreach line [lrange $lines 1 end] {
+        # Relative includes point into the bench folder
+        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
+            set line ".include [file join $folder $file]"
+        }
+        lappend deck $line
+    }
+    return $deck
+}
+
+# Unit bits of a code: unit 0 low, unit 7 high, units 1 to code high
+proc blocks::unit_high {unit code} {
+    return [expr {$unit == 7 || ($unit >= 1 && $unit <= $code)}]
+}
+
 # The MDAC units of the simulated netlist, found by their nets
 proc blocks::units {} {
     set channel [open $::env(SIGNOFF_NETLIST) r]
@@ -52,7 +75,7 @@ proc blocks::units {} {
 # writes read with its columns
 proc blocks::table_run {folder name deck table columns {may_fail {}}} {
     set path [file join $folder ${name}_run.sp]
-    spice::write $path $deck
+    table::write_lines $path $deck
     file delete [file join $folder $table]
     spice::run $path $may_fail
     return [table::read [file join $folder $table] $columns]
@@ -68,7 +91,7 @@ proc blocks::table_run {folder name deck table columns {may_fail {}}} {
 proc blocks::ota {parent} {
     variable root
     set folder [folder $parent ota]
-    set deck [spice::from_bench [file join $root bench ota.sp] "model block: OTA at the stage feedback factor"]
+    set deck [from_bench [file join $root bench ota.sp] "model block: OTA at the stage feedback factor"]
     while {[lindex $deck end] in {"" .end}} {
         set deck [lrange $deck 0 end-1]
     }
@@ -92,7 +115,7 @@ proc blocks::ota {parent} {
     lappend deck "noise v(sample) vtp dec 20 1meg 100g" "let sample_noise_v = onoise_total" "print sample_noise_v"
     lappend deck .endc .end
 
-    spice::write [file join $folder ota_run.sp] $deck
+    table::write_lines [file join $folder ota_run.sp] $deck
     set log [spice::run [file join $folder ota_run.sp]]
 
     lassign [spice::columns [file join $folder ota_sweep.txt] 2] inputs outputs
@@ -113,12 +136,10 @@ proc blocks::ota {parent} {
 proc blocks::offsets {parent {steps 3}} {
     variable root
     set folder [folder $parent subadc]
-    set here [pwd]
     set saved $::env(SIGNOFF_DIR)
     set ::env(SIGNOFF_DIR) $folder
     set status [catch {exec tclsh [file join $root bench subadc.tcl] $steps 2>@1} output]
     set ::env(SIGNOFF_DIR) $saved
-    cd $here
     set channel [open [file join $folder subadc.out] w]
     puts $channel $output
     close $channel
@@ -168,15 +189,13 @@ proc blocks::front {parent conversions reltol} {
         lappend deck "vsrc$side src$side 0 pwl([join $points { }])"
     }
 
-    # Unit bits at CK2 rise through 2 kohm: unit 0 low, unit 7 high, units
-    # 1 to code high
+    # Unit bits at CK2 rise through 2 kohm
     for {set unit 0} {$unit < 8} {incr unit} {
         set points {}
         set index 0
         foreach conversion $conversions {
             lassign $conversion vin code
-            set high [expr {$unit == 7 || ($unit >= 1 && $unit <= $code)}]
-            set level [expr {$high ? "{vdd}" : "0"}]
+            set level [expr {[unit_high $unit $code] ? "{vdd}" : "0"}]
             if {$index == 0} {
                 lappend points 0 $level
             } else {
@@ -280,8 +299,7 @@ proc blocks::gains {caps} {
 proc blocks::reference_term {gains code vref} {
     set sum 0.0
     for {set unit 0} {$unit < 8} {incr unit} {
-        set high [expr {$unit == 7 || ($unit >= 1 && $unit <= $code)}]
-        set sum [expr {$sum + ($high ? 1.0 : -1.0) * [lindex $gains $unit]}]
+        set sum [expr {$sum + ([unit_high $unit $code] ? 1.0 : -1.0) * [lindex $gains $unit]}]
     }
     return [expr {$vref * $sum}]
 }

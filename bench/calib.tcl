@@ -15,6 +15,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench blocks.tcl]
 source [file join $root model model.tcl]
 source [file join $root measure inl.tcl]
+source [file join $root measure weights.tcl]
 
 # Sixteen ramp points a 10-bit code
 set points 16384
@@ -30,9 +31,7 @@ table::main {
     set weights {}
     set vref 0.0
     foreach row $rows {
-        if {[dict get $row phase_a] != 0 || [dict get $row phase_b] != 1} {
-            table::fail "unit [dict get $row unit] was read in phases [dict get $row phase_a] and [dict get $row phase_b], not a then b"
-        }
+        weights::check_phases $row
         set unit [expr {int([dict get $row unit])}]
         dict set caps p$unit [dict get $row csp]
         dict set caps n$unit [dict get $row csn]
@@ -42,7 +41,7 @@ table::main {
         # residue drop as the unit goes high, Vres(a) - Vres(b). The model's
         # back end reads the OTA's outputs, so the weights are read there
         # too: the bench's next-stage sampler adds a kick that grows with
-        # the residue and lowers a held weight by about 0.5 % at ss.
+        # the residue and lowered a held weight by 0.37 % at ss.
         lappend weights [expr {[dict get $row out_a] - [dict get $row out_b]}]
         set vref [dict get $row vref]
     }
@@ -51,7 +50,6 @@ table::main {
 
     # Ramp through the model
     set model_folder [file join $folder model]
-    file mkdir $model_folder
     model::compile $model_folder
     set parameter_file [file join $folder model_parameters.txt]
     model::write_parameters $parameter_file $parameters

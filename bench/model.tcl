@@ -59,7 +59,6 @@ table::main {
 
     # Model at the same inputs
     set model_folder [file join $folder model]
-    file mkdir $model_folder
     model::compile $model_folder
     # The transistor runs are noiseless, so the residues are compared
     # without the model's sampled noise

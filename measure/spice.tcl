@@ -13,12 +13,6 @@ proc spice::init {folder} {
     close $channel
 }
 
-proc spice::write {path lines} {
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
-}
-
 # Batch run in the deck's folder. ngspice can end with status 0 after an
 # error, so the log is searched too. A measure named in may_fail may fail
 # where the deck expects it to (a search with no crossing).
@@ -89,22 +83,4 @@ proc spice::columns {path count} {
         table::fail "$path holds no rows"
     }
     return $columns
-}
-
-# Deck of a bench file whose first line is a title: the title replaced,
-# the sign-off header and netlist put in front
-proc spice::from_bench {path title} {
-    set channel [open $path r]
-    set lines [split [read $channel] "\n"]
-    close $channel
-    set folder [file dirname [file normalize $path]]
-    set deck [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
-    foreach line [lrange $lines 1 end] {
-        # Relative includes point into the bench folder
-        if {[regexp -nocase {^\.include\s+(\S+)\s*$} $line -> file] && [file pathtype $file] eq "relative"} {
-            set line ".include [file join $folder $file]"
-        }
-        lappend deck $line
-    }
-    return $deck
 }

@@ -47,6 +47,13 @@ proc table::read {path columns} {
     return $rows
 }
 
+# Lines written to a file, one a line
+proc table::write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines "\n"]
+    close $channel
+}
+
 # Figure line in the form the sign-off tool reads
 proc table::figure {name value {format %.6g}} {
     puts "$name = [format $format $value]"

@@ -12,6 +12,13 @@ source [file join [file dirname [info script]] table.tcl]
 
 namespace eval weights {}
 
+# A unit must be read in phase a, then in phase b
+proc weights::check_phases {row} {
+    if {[dict get $row phase_a] != 0 || [dict get $row phase_b] != 1} {
+        table::fail "unit [dict get $row unit] was read in phases [dict get $row phase_a] and [dict get $row phase_b], not a then b"
+    }
+}
+
 # Worst relative error of weight fraction against capacitance fraction, %
 proc weights::ratio_error_pct {rows} {
     if {[llength $rows] < 2} {
@@ -26,9 +33,7 @@ proc weights::ratio_error_pct {rows} {
             table::fail "unit $unit appears twice"
         }
         lappend units $unit
-        if {[dict get $row phase_a] != 0 || [dict get $row phase_b] != 1} {
-            table::fail "unit $unit was read in phases [dict get $row phase_a] and [dict get $row phase_b], not a then b"
-        }
+        check_phases $row
         foreach name {cfp cfn csp csn} {
             if {[dict get $row $name] <= 0.0} {
                 table::fail "unit $unit has $name [dict get $row $name]"

@@ -60,9 +60,7 @@ proc model::write_parameters {path parameters} {
         lappend lines [format "%-16s %.12g" $name $value]
     }
     file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts $channel [join $lines "\n"]
-    close $channel
+    table::write_lines $path $lines
 }
 
 # ----------------------------------------------------------------------
@@ -81,12 +79,6 @@ proc model::count {name value} {
         table::fail "$name is '$value', not a positive whole number"
     }
     return $value
-}
-
-proc model::write_lines {path values} {
-    set channel [open $path w]
-    puts $channel [join $values "\n"]
-    close $channel
 }
 
 # Run the compiled driver in dir and return its output lines, each split
@@ -152,7 +144,7 @@ proc model::common {dir parameter_file vref weights} {
             table::fail "[llength $weights] weights given, not 8"
         }
         set path [file join [file normalize $dir] weights.dat]
-        write_lines $path [lmap weight $weights {number weight $weight}]
+        table::write_lines $path [lmap weight $weights {number weight $weight}]
         lappend arguments +weights=$path
     }
     return $arguments
@@ -164,7 +156,7 @@ proc model::residues {dir parameter_file vref vins} {
     }
     set arguments [common $dir $parameter_file $vref {}]
     set inputs [file join [file normalize $dir] residue_inputs.dat]
-    write_lines $inputs [lmap vin $vins {number vin $vin}]
+    table::write_lines $inputs [lmap vin $vins {number vin $vin}]
     lappend arguments +mode=residue +inputs=$inputs
 
     set result {}
