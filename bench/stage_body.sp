@@ -63,11 +63,10 @@ tran 0.5n 2.102u 0 2n
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v / 2
 
-* Residue rows and DAC setup margin
+* Residue rows and unit-bit edges
 echo "vin vref code vres" > stage.dat
+echo "conversion bit ck2d edge high_ck2d high_end" > dac_edges.dat
 let kick = 0
-let margin = 1
-let edges = 0
 let k = 5
 while k lt 21
     let start = 1n + k * 100n
@@ -93,25 +92,24 @@ while k lt 21
     let kick = max(kick, abs(holdp_v - holdn_v - vres))
     echo "$&vin $&vref $&code $&vres" >> stage.dat
 
-    * Last unit-bit edge between CK2 rise and CK2D rise
+    * Unit bits from CK2 rise to CK2 fall: last crossing (-1 for none),
+    * level at CK2D rise and level at the end of amplify
     let t_from = start + 48n
     let t_ck2d = start + 51.5n
+    let t_fall = start + 97n
     let bit = 0
     while bit lt 8
         let d_edge = -1
-        meas tran d_edge when v(xdut.d$&bit) = $&half cross=last from=$&t_from to=$&t_ck2d
-        if d_edge gt 0
-            let margin = min(margin, t_ck2d - d_edge)
-            let edges = edges + 1
-        end
+        meas tran d_edge when v(xdut.d$&bit) = $&half cross=last from=$&t_from to=$&t_fall
+        unlet level_ck2d level_end
+        meas tran level_ck2d find v(xdut.d$&bit) at=$&t_ck2d
+        meas tran level_end find v(xdut.d$&bit) at=$&t_end
+        let high_ck2d = level_ck2d gt half
+        let high_end = level_end gt half
+        echo "$&k $&bit $&t_ck2d $&d_edge $&high_ck2d $&high_end" >> dac_edges.dat
         let bit = bit + 1
     end
     let k = k + 1
-end
-* No edge at all leaves the figure unprinted, so the row fails
-if edges gt 0
-    let d_margin_ns = margin * 1e9
-    echo "d_margin_ns = $&d_margin_ns"
 end
 echo "vref_pins_v = $&vref"
 

@@ -126,60 +126,30 @@ Every row of the specification is judged at the corners below unless it names it
 
 ## 5. Specification
 
-A stage bench that reaches the MDAC core simulates the core's extracted
-netlist (Magic, capacitance only). The ota bench runs the OTA and CMFB on the
-schematic, with the core's own switch devices around them. Rows marked
+Every row is judged by `signoff run` on the two configurations in
+`signoff/`, and only SIGNOFF PASS is signed off. The sign-off tool labels a
+row schematic when its bench reaches any block with no layout. Every stage
+bench reaches the undrawn input switch, sub-ADC or controller, so the stage
+rows read schematic, while the MDAC core in them is simulated from its
+extracted netlist (Magic, capacitance only). The ota bench runs the OTA and
+CMFB on the schematic, with the core's own switch devices around them, and
+the model and calib rows come from the real-number model. Rows marked
 stretch gate nothing.
 
-<!-- generated spec: by doc/datasheet.tcl from build/signoff/mdac_core/spec/table.md, build/signoff/mdac_core/spec/values.csv, build/signoff/rumdac/spec/table.md, build/signoff/rumdac/spec/values.csv, signoff/mdac_core.toml, signoff/rumdac.toml -->
-The table below gives every row of the specification and the project's own rows, with the worst figure over the corners and samples of each row. The margin is the distance from the nearest limit. The source is read from the netlist that each bench simulated.
+### 5.1 Stage
 
-| Row | Limit | Worst | Corner | Margin | Source | Status |
-|---|---|---|---|---|---|---|
-| Differential residue error after a full-scale step at 10 MS/s, against the same stage with a 1 us amplify phase (transistors, extracted MDAC core once drawn) (`settle.error_mv`) | at most 0.8 mV | 0.1426 mV | ss | 0.6574 mV | extracted | met |
-| Lowest OTA DC gain over the full 1.6 Vpp differential residue swing (transistor schematic) (`ota.gain_min_db`) | at least 60 dB | 62.119 dB | ss | 2.119 dB | schematic | met |
-| Differential loop phase margin at the stage feedback factor with its real loads (transistor schematic) (`ota.pm_deg`) | at least 60 deg | 83.046 deg | ff | 23.05 deg | schematic | met |
-| Worst input-referred comparator offset before trim plus aperture error at a 4.9 MHz full-scale input, fixed-seed mismatch (transistor schematic) (`subadc.decision_error_mv`) | at most 60 mV | 28.232 mV | ff sample 6 | 31.77 mV | extracted | met |
-| Held-sample SFDR with a 1.6 Vpp differential input at 4.9 MHz (transistor schematic) (`sfdr.sfdr_dbc`) | at least 64 dBc | 75.469 dBc | ss_cold | 11.47 dBc | extracted | met |
-| Worst relative error of a capacitor pair's test-mode weight fraction against its capacitance fraction (transistors, extracted MDAC core once drawn) (`weights.ratio_error_pct`) | at most 0.2 % | 0.0064078 % | tt | 0.1936 % | extracted | met |
-| Worst INL magnitude at 10 bits after calibration with test-mode weights from a mismatched transistor run (model) (`calib.inl_cal_lsb`) | at most 1 LSB | 0.50885 LSB | ss sample 2 | 0.4911 LSB | model | met |
-| Worst INL magnitude at 10 bits with nominal weights, reported without a limit (model) (`calib.inl_uncal_lsb`) | none | 0.3426 LSB | ss sample 3 | none | model | measured, stretch |
-| Supply power at 10 MS/s with the references excluded (transistor schematic) (`power.power_mw`) | at most 3 mW | 1.0326 mW | tt | 1.967 mW | extracted | met |
-| Differential residue error after a full-scale step at 20 MS/s, against the same stage with a 1 us amplify phase (transistors, extracted MDAC core once drawn) (`settle20.error_mv`) | at most 0.8 mV | 10.791 mV | ss | -9.991 mV | extracted | missed, stretch |
-| SNDR at 20 MS/s with the ideal 9-bit back end (model) (`model.sndr_20msps_db`) | at least 58 dB | 58.913 dB | ss | 0.9131 dB | model | met, stretch |
-| Worst residue error against 4\*Vin - m\*Vref for the code chosen, over 64 conversions of a 1.6 Vpp sine (transistor schematic) (`typ.residue_error_mv`) | at most 8 mV | 5.645 mV | tt | 2.355 mV | extracted | met |
-| Worst residue error against 4\*Vin - m\*Vref for the code chosen, over 16 conversions across full scale (transistor schematic) (`stage.residue_error_mv`) | at most 8 mV | 3.982 mV | ss | 4.018 mV | extracted | met |
-| Common-mode feedback loop phase margin in the amplify phase (transistor schematic) (`ota.cm_pm_deg`) | at least 45 deg | 61.825 deg | ss_cold | 16.82 deg | schematic | met |
-| OTA output common mode against VCM at the end of the fifth amplify phase after a 1 us supply ramp (transistor schematic) (`startup.cm_error_mv`) | at most 20 mV | 19.933 mV | ss | 0.0675 mV | extracted | met |
-| Worst residue difference between the model and the transistor schematic at 16 DC inputs, each 20 mV or more from any threshold (`model.residue_error_mv`) | at most 1 mV | 0.36334 mV | ss_cold | 0.6367 mV | model | met |
-| Failed checks of the controller self-checking bench around the model (RTL) (`logic.failures`) | at most 0 | 0  | tt | 0 | RTL | met |
-| Controller outputs unknown after reset in Icarus (RTL) (`logic.unknown_outputs`) | at most 0 | 0  | tt | 0 | RTL | met |
-| Controller violations left after detailed routing (routed layout) (`flow.route_violations`) | at most 0 | 0  | tt | 0 | routed layout | met |
-| Controller worst setup slack of the slow and fast corners with a 5% derate (routed layout) (`flow.setup_slack_ns`) | at least 0 ns | 0.22 ns | tt | 0.22 ns | routed layout | met |
-| Controller worst hold slack of the slow and fast corners with a 5% derate (routed layout) (`flow.hold_slack_ns`) | at least 0 ns | 0.349 ns | tt | 0.349 ns | routed layout | met |
-| Worst forward bias of any input-switch junction over full-scale conversions (transistor schematic) (`stage.junction_bias_v`) | at most 0.3 V | 0.012672 V | tt | 0.2873 V | extracted | met |
-| Time from the last unit bit settling to CK2D rise (transistor schematic) (`stage.d_margin_ns`) | at least 1 ns | 2.4383 ns | ss_cold | 1.438 ns | extracted | met |
-| Differential residue error of the drawn MDAC core after a full-scale step at 10 MS/s, against the same core with a 1 us amplify phase (extracted) (`core.error_mv`) | at most 0.8 mV | 0.1426 mV | ss | 0.6574 mV | extracted | met |
-
-The rows measured at more than one corner read as below at each corner (the worst sample where a row has samples).
-
-| Figure | tt | ss | ss_cold | ff |
-|---|---|---|---|---|
-| `settle.error_mv` (mV) | 0.0799 | 0.1426 | 0.0189 | 0.08 |
-| `ota.gain_min_db` (dB) | 66.76 | 62.12 | 66.72 | 67.99 |
-| `ota.pm_deg` (deg) | 85.11 | 87 | 94.97 | 83.05 |
-| `subadc.decision_error_mv` (mV) |  | 24 |  | 28.23 |
-| `sfdr.sfdr_dbc` (dBc) | 85.72 | 80.5 | 75.47 | 91 |
-| `settle20.error_mv` (mV) | 2.075 | 10.79 | 6.004 | 0.7604 |
-| `model.sndr_20msps_db` (dB) | 59.96 | 58.91 | 60.15 | 60.26 |
-| `stage.residue_error_mv` (mV) | 3.089 | 3.982 | 3.252 | 1.561 |
-| `ota.cm_pm_deg` (deg) | 81.12 | 74.42 | 61.82 | 84.79 |
-| `startup.cm_error_mv` (mV) | 18.85 | 19.93 | 5.679 | 14.12 |
-| `model.residue_error_mv` (mV) | 0.04033 | 0.1066 | 0.3633 | 0.07667 |
-| `stage.junction_bias_v` (V) | 0.01267 | 0.003684 | 0.00894 | 0.01143 |
-| `stage.d_margin_ns` (ns) | 2.771 | 2.491 | 2.438 | 2.961 |
-| `core.error_mv` (mV) | 0.0799 | 0.1426 | 0.0189 | 0.08 |
+<!-- generated spec: by doc/datasheet.tcl from build/signoff/rumdac/spec/table.md -->
+Not run.
 <!-- end generated spec -->
+
+### 5.2 Drawn MDAC Core
+
+The core's own configuration (`signoff/mdac_core.toml`) adds DRC, LVS and
+extraction of the drawn core to its settling row.
+
+<!-- generated spec_core: by doc/datasheet.tcl from build/signoff/mdac_core/spec/table.md -->
+Not run.
+<!-- end generated spec_core -->
 
 ## 6. Power
 
@@ -260,9 +230,6 @@ nothing in test mode), and reads them on the OTA's outputs, where the
 model's back end reads the residue. The model built on the capacitances of
 the same loaded deck then converts a ramp of 16 points a code.
 
-<!-- generated calibration: by doc/datasheet.tcl from build/model/figures_tt.txt -->
-The model at tt reads an INL of 0.2947 LSB after calibration and 0.255 LSB with nominal weights (model, `make model`, build/model/figures_tt.txt of 2026-12-20 16:20 UTC, datasheet generated at commit cab539f + uncommitted changes). The row of the specification is judged at ss on three mismatch samples, in section 5.
-<!-- end generated calibration -->
 
 ## 9. Model Parameters
 
