@@ -10,7 +10,7 @@ rumdac Design Review
 ===========
 
 The plan was reviewed before design work by reviewers who had only the
-specification and the plan, and who worked concrete cases through it by hand.
+specification and the plan. The cases were worked by reading the plan.
 A second review of the plan added case S1. The table below gives each finding,
 its severity, the fix taken and the bench or run that covers it. A bench named
 here is in ``bench/`` and runs through ``signoff`` at the corners that its row

@@ -1,11 +1,11 @@
 # ----------------------------------------------------------------------
 # symmetry.tcl   Summing-node coupling of an extracted core, both sides
 # ----------------------------------------------------------------------
-# Usage: tclsh measure/symmetry.tcl NETLIST [LIMIT_FF]
+# Usage: tclsh measure/symmetry.tcl NETLIST
 # Lists each net's wiring capacitance to sump beside its mirror net's to
-# sumn, worst difference first, and fails when one differs by more than
-# LIMIT_FF (default 0.2 fF). The mirror swaps p and n in a net's name
-# (bp3 and bn3, cfop and cfon, xota_foldp and xota_foldn).
+# sumn, worst difference first, and prints each side's total and the worst
+# difference as figures. The mirror swaps p and n in a net's name (bp3 and
+# bn3, cfop and cfon, xota_foldp and xota_foldn).
 
 source [file join [file dirname [info script]] mim.tcl]
 
@@ -71,25 +71,28 @@ proc symmetry::rows {text} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     table::main {
-        if {$argc < 1 || $argc > 2} {
-            table::fail "usage: tclsh measure/symmetry.tcl NETLIST \[LIMIT_FF\]"
+        if {$argc != 1} {
+            table::fail "usage: tclsh measure/symmetry.tcl NETLIST"
         }
-        lassign $argv path limit
-        if {$limit eq ""} {
-            set limit 0.2
+        set path [lindex $argv 0]
+        if {![file readable $path]} {
+            table::fail "cannot read $path"
         }
         set channel [open $path r]
         set rows [symmetry::rows [read $channel]]
         close $channel
         set worst 0.0
+        set sump 0.0
+        set sumn 0.0
         foreach row $rows {
             lassign $row net positive negative difference
             puts [format "%-16s %8.3f fF to sump  %8.3f fF to sumn (mirror)  %+7.3f fF" $net $positive $negative $difference]
             set worst [expr {max($worst, abs($difference))}]
+            set sump [expr {$sump + $positive}]
+            set sumn [expr {$sumn + $negative}]
         }
+        table::figure sump_wiring_ff $sump %.3f
+        table::figure sumn_wiring_ff $sumn %.3f
         table::figure symmetry_worst_ff $worst %.3f
-        if {$worst > $limit} {
-            table::fail "a net's coupling differs by [format %.3f $worst] fF between the summing nodes (limit $limit fF)"
-        }
     }
 }

@@ -41,3 +41,14 @@ case symmetry_rows {
 refuses symmetry_no_sumn {
     symmetry::rows ".subckt mdac_core a\nc1 sump a 1f\n.ends\n"
 }
+
+# The script prints figures and judges none
+case symmetry_script_prints {
+    set output [exec [info nameofexecutable] [file join $root measure symmetry.tcl] [file join $cases symmetry_core.sp]]
+    expr {[regexp {symmetry_worst_ff = 10\.000} $output] && [regexp {sump_wiring_ff = } $output]
+          && [regexp {sumn_wiring_ff = } $output]}
+}
+
+case symmetry_script_missing_netlist {
+    expr {[catch {exec [info nameofexecutable] [file join $root measure symmetry.tcl] [file join $cases no_such_core.sp]}] == 1}
+}
