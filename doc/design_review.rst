@@ -256,3 +256,67 @@ the drawn core and the model. The table gives the same columns as the first.
        as LVS subcircuits, and ``bench/core.sp`` includes the switch netlist
        itself.
      - ``signoff run signoff/mdac_core.toml``.
+
+3. Findings on the Release with the Whole Specification
+=======================================================
+
+The release with the whole specification built was reviewed in four
+parts (circuits and benches, model and calibration, layout, and the
+project's rules and figures), with planted and held-out runs at one corner
+each beside a clean-clone CI run. Findings G1 to G12 are given below with
+the same columns. G4 and G9 to G12 are open and are taken up with the
+redrawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G4
+     - The model's agreement rests on a fitted table of seven sampled-input
+       errors, one a code. Zeroed, the model misses by 0.825 mV at tt, and
+       two of the 16 comparison inputs were fit points.
+     - Moderate
+     - The comparison inputs are now apart from the fit inputs (G3). The
+       table is to be replaced by named physical terms (input sampling
+       gain, comparator kick).
+     - Open.
+   * - G9
+     - The startup row reads the output common mode while it still swings.
+       On the extracted core at ss it goes +704, +252, +46, -7, -19.9 (the
+       row), -23.0 mV and settles at -24.0 mV from the ninth phase on.
+     - Serious
+     - A settled-common-mode row of 10 mV, an exact sink replica, a
+       shielded reference node and a centred control track.
+     - Open. The earlier explanation, that the control node's wiring slows
+       the recovery, is withdrawn: the recovery rate is as designed.
+   * - G10
+     - The drawn core's loads are in no stability row. It drives about
+       0.8 pF a side against the plan's 434 fF and settles with a time
+       constant of 4.1 to 4.9 ns at ss and ss_cold, and the sides' ground
+       capacitance differs by up to 11 fF.
+     - Moderate
+     - Loop gain and phase margin measured on the extracted core as a row,
+       the sides balanced, and ``measure/symmetry.tcl`` run as a bench.
+     - Open. ``measure/symmetry.tcl`` now prints each side's wiring to its
+       summing node and the worst mirror difference, and judges none.
+   * - G11
+     - The drawing is long and unbalanced in its drivers and judges itself:
+       bottom-plate wires of 21 to 69 fF, no end dummies, clock buffers on
+       the OTA's body rail, an antenna ratio of 715 on ck1, a general
+       router in the script, and its own LVS verdict.
+     - Serious
+     - Drivers folded under the array, end dummies, rails, antennacheck, no
+       router and no verdict of its own.
+     - Open.
+   * - G12
+     - Capacitance-only extraction and ideal supplies hide the first
+       silicon risk.
+     - Moderate
+     - One RC extraction run and one run with supply-pin impedance,
+       recorded.
+     - Open.

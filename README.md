@@ -198,14 +198,23 @@ within +-0.54 V, inside the +-0.8 V over which the OTA's gain is at least
 
 ## 3. Use
 
-The commands below need the tools of section 4 and `PDK_ROOT` set to the
-folder that holds `sky130A`.
+On a machine with the tools of section 4, two commands cover the stage. Both
+need `PDK_ROOT` set to the folder that holds `sky130A` (`/opt/pdk` on the
+project's machine image), and `make check` also needs `FLOW_HOME` set to the
+`flow` folder of OpenROAD-flow-scripts (`/opt/orfs/flow` there). `.ci/run`
+sets both to those defaults when they are unset.
 
 | Command | What it does |
 |---|---|
 | `make typ` | Runs the whole stage on transistors at typical for 64 conversions of a 1.6 Vpp sine and prints its figures. |
-| `make layout` | Draws the MDAC core, runs DRC, LVS and extraction in `build/layout`, and redraws `doc/mdac_core.png`. |
 | `make check` | Builds the controller netlist and the drawn core, runs the measurement tests, runs `signoff run` on both configurations in `signoff/` side by side, and prints `signoff/pending`. This is the test command that CI runs. |
+
+The other targets are listed below.
+
+| Command | What it does |
+|---|---|
+| `make test` | Runs the measurement, model and generator tests, and the planted-unit capacitance test. |
+| `make layout` | Draws the MDAC core, runs DRC, LVS and extraction in `build/layout`, and leaves the tools' reports there. |
 | `make testmode CAP=3` | Runs the stage in test mode at typical and prints the weight of unit 3 and its fraction of all weights. |
 | `make model` | Runs the model and calib benches at typical (calib on its first mismatch sample), gathers their files in `build/model` and draws the model's curves in `doc/`. |
 | `make datasheet` | Regenerates the tables and plots of `doc/datasheet.md` from the results of `make check` in `build/signoff` and of `make model` in `build/model`. |
