@@ -15,7 +15,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAP         ?= 3
 
-.PHONY: all rtl test typ testmode model logic flow layout check crossed mismatch skew cks clean
+.PHONY: all rtl test typ testmode model logic flow layout check crossed mismatch skew cks calplant clean
 
 all: rtl
 
@@ -115,6 +115,10 @@ skew: rtl layout
 # CKS 0.25 ns early (0.5 ns would fall with CK1), on time and 0.5 ns late
 cks: rtl layout
 	signoff sim signoff/rumdac.toml sfdr --corner tt --at tsf=45.25n,45.5n,46n --out build/signoff/sfdr_cks
+
+# Calib at ss on a copy of the extracted core with unit 3 drawn 1 % large
+calplant: rtl layout
+	tclsh bench/calplant.tcl build/calplant
 
 clean:
 	rm -rf build

@@ -4,12 +4,14 @@
 # Run by signoff as a command bench, once a corner and mismatch sample.
 # Test mode on the mismatched stage measures the eight unit weights, and
 # the same loaded deck gives every unit's and Cf's drawn capacitance. The
-# model, built on those capacitances and on the OTA of the same sample,
-# converts a dense ramp, decoded once with the measured weights and once
-# with nominal ones. The residue and comparator offsets are left at zero:
-# an offset shifts every code alike, and the correction range absorbs a
-# comparator's, so neither enters the INL. INL is a static figure, so the
-# ramp runs without noise.
+# model is built as the model bench builds it, from the OTA bench and the
+# front block of this sample, so its feedback factor, residue offset and
+# sampled-input error come from the drawn core. The model's own test mode
+# then gives its weights, which are logged beside the measured ones. A
+# dense ramp is decoded once with the measured weights and once with
+# nominal ones. The comparator offsets are left at zero, because the
+# correction range absorbs them. INL is a static figure, so the ramp runs
+# without noise.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench blocks.tcl]
@@ -17,18 +19,85 @@ source [file join $root model model.tcl]
 source [file join $root measure inl.tcl]
 source [file join $root measure weights.tcl]
 
+namespace eval calib {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Front block as the model bench runs it: three warm-up conversions, zero
+# input at codes 3, 2 and 4, then one input a code
+set front {{0 3} {0 3} {0 3} {0 3} {0 2} {0 4} {-0.7 0} {-0.4 1} {-0.2 2} {0.2 4} {0.4 5} {0.7 6}}
+set reltol 3e-4
+
 # Sixteen ramp points a 10-bit code
 set points 16384
 
-table::main {
+# Differential input of the test-mode runs, as calib_env.sp holds it
+set test_vin 0.1
+
+# Test-mode run: the conversion that reads unit 0, and the largest step
+set first 7
+set step  0.5n
+
+# ----------------------------------------------------------------------
+# Test-mode weights of the stage
+# ----------------------------------------------------------------------
+# Unit s is read in conversions first+2s (phase a) and first+1+2s (phase
+# b) of calib_env.sp, on the outputs 0.2 ns before CK2 falls. Each unit's
+# capacitance is read from the same loaded deck, and Vref is the pin
+# difference at the end of the last amplify phase.
+
+proc calib::weights {parent first step} {
+    variable root
+    set folder [blocks::folder $parent weights]
+    set units [blocks::units]
+    set stop [expr {1 + 100 * ($first + 16)}]
+    set deck [blocks::deck "calib: test-mode weight of every MDAC unit"]
+    lappend deck ".param first=$first"
+    lappend deck ".include [file join $root bench calib_env.sp]"
+    lappend deck .control "save vresp vresn phase vdd vrefp vrefn"
+    lappend deck "tran 0.5n ${stop}n 0 $step"
+    lappend deck "meas tran vdd_v find v(vdd) at=1n" "let half = vdd_v / 2"
+    set end [expr {$stop - 3.2}]
+    lappend deck "meas tran vrefp_v find v(vrefp) at=${end}n" "meas tran vrefn_v find v(vrefn) at=${end}n"
+    lappend deck "let vref = vrefp_v - vrefn_v"
+    lappend deck "let cfp = [mim::expression $units fp xmdac]" "let cfn = [mim::expression $units fn xmdac]"
+    lappend deck {echo "unit phase_a phase_b out_a out_b csp csn cfp cfn vref" > weights.dat}
+
+    for {set unit 0} {$unit < 8} {incr unit} {
+        set start [expr {1 + ($first + 2 * $unit) * 100}]
+        set phase_a [expr {$start + 50}]
+        set phase_b [expr {$phase_a + 100}]
+        set out_a [expr {$start + 96.8}]
+        set out_b [expr {$out_a + 100}]
+        lappend deck "unlet pa pb opa ona opb onb"
+        lappend deck "meas tran opa find v(vresp) at=${out_a}n" "meas tran ona find v(vresn) at=${out_a}n"
+        lappend deck "meas tran opb find v(vresp) at=${out_b}n" "meas tran onb find v(vresn) at=${out_b}n"
+        lappend deck "meas tran pa find v(phase) at=${phase_a}n" "meas tran pb find v(phase) at=${phase_b}n"
+        lappend deck "let phase_a = pa gt half" "let phase_b = pb gt half"
+        lappend deck "let out_a = opa - ona" "let out_b = opb - onb"
+        lappend deck "let csp = [mim::expression $units p$unit xmdac]" "let csn = [mim::expression $units n$unit xmdac]"
+        lappend deck "echo \"$unit \$&phase_a \$&phase_b \$&out_a \$&out_b \$&csp \$&csn \$&cfp \$&cfn \$&vref\" >> weights.dat"
+    }
+    lappend deck .endc .end
+    set rows [blocks::table_run $folder weights $deck weights.dat {unit phase_a phase_b out_a out_b csp csn cfp cfn vref}]
+    if {[llength $rows] != 8} {
+        table::fail "weights.dat holds [llength $rows] units, not 8"
+    }
+    return $rows
+}
+
+# ----------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------
+
+proc calib::bench {} {
+    global front reltol points test_vin first step
     set folder [blocks::start]
 
-    # Transistor runs of this sample
-    set rows [blocks::weights $folder calib_env.sp xmdac]
-    set ota [blocks::ota $folder]
-
+    # Test-mode weights of this sample
+    set rows [calib::weights $folder $first $step]
     set caps [dict create]
-    set weights {}
+    set measured {}
     set vref 0.0
     foreach row $rows {
         weights::check_phases $row
@@ -42,24 +111,44 @@ table::main {
         # back end reads the OTA's outputs, so the weights are read there
         # too: the bench's next-stage sampler adds a kick that grows with
         # the residue and lowered a held weight by 0.37 % at ss.
-        lappend weights [expr {[dict get $row out_a] - [dict get $row out_b]}]
+        lappend measured [expr {[dict get $row out_a] - [dict get $row out_b]}]
         set vref [dict get $row vref]
     }
-    set parameters [blocks::parameters $caps $ota {0 0 0 0 0 0} [dict create residue_offset 0.0 beta [dict get $ota beta]]]
+
+    # Model parameters as the model bench finds them
+    set ota [blocks::ota $folder]
+    set fit [blocks::front_fit $caps $ota [blocks::front $folder $front $reltol]]
+    set parameters [blocks::parameters $caps $ota {0 0 0 0 0 0} $fit]
     dict set parameters noise_rms 0.0
 
-    # Ramp through the model
     set model_folder [file join $folder model]
     model::compile $model_folder
     set parameter_file [file join $folder model_parameters.txt]
     model::write_parameters $parameter_file $parameters
-    set ramp [model::ramp $model_folder $parameter_file $vref $weights $points]
 
-    # The ramp runs 3 % past full scale at each end. A stage whose weights
-    # do not follow its capacitors loses more codes at the ends than its
-    # gain error would, and still gets a figure.
-    set calibrated [inl::linearity [dict get $ramp measured] 64]
-    set uncalibrated [inl::linearity [dict get $ramp nominal] 64]
+    # Measured weights beside the model's own
+    set modelled [model::test_weights $model_folder $parameter_file $vref $test_vin]
+    set lines [list "unit weight_mv model_weight_mv error_pct"]
+    set worst 0.0
+    foreach unit {0 1 2 3 4 5 6 7} weight $measured model_weight $modelled {
+        set error [expr {100.0 * ($weight / $model_weight - 1.0)}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+        lappend lines [format "%d %.4f %.4f %.4f" $unit [expr {1e3 * $weight}] [expr {1e3 * $model_weight}] $error]
+    }
+    table::write_lines calib_weights.dat $lines
+
+    # Ramp through the model
+    set ramp [model::ramp $model_folder $parameter_file $vref $measured $points]
+
+    # The codes reached are printed before the INL is taken, because the
+    # INL measure refuses a ramp that loses more than 8 codes at an end
+    set reached [inl::coverage [dict get $ramp measured]]
+    table::figure missing_codes [dict get $reached missing] %d
+    table::figure end_codes_lost [dict get $reached end_lost] %d
+    set calibrated [inl::linearity [dict get $ramp measured]]
+    set uncalibrated [inl::linearity [dict get $ramp nominal]]
 
     # Each profile starts at its own first code, and a code that one of
     # them does not reach is written as nan
@@ -80,10 +169,17 @@ table::main {
     }
     close $channel
 
-    foreach unit {0 1 2 3 4 5 6 7} weight $weights {
-        table::figure weight_${unit}_mv [expr {-1e3 * $weight}]
+    foreach unit {0 1 2 3 4 5 6 7} weight $measured {
+        table::figure weight_${unit}_mv [expr {1e3 * $weight}]
     }
+    table::figure weight_model_error_pct $worst
+    table::figure beta [dict get $parameters beta]
+    table::figure residue_offset_mv [expr {1e3 * [dict get $parameters residue_offset]}]
     table::figure dnl_cal_lsb [dict get $calibrated dnl]
     table::figure inl_cal_lsb [dict get $calibrated inl]
     table::figure inl_uncal_lsb [dict get $uncalibrated inl]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    table::main calib::bench
 }

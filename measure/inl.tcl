@@ -24,6 +24,36 @@ namespace eval inl {
     variable lost 8
 }
 
+# Range reached by a ramp's codes: the lowest and highest codes, the codes
+# lost beyond them at the worse end, and the codes missing between them
+# (DNL of -1). A gain error loses codes at the ends only, so the two counts
+# are kept apart. Nothing here fails on the counts, so a caller can print
+# them before the INL is taken.
+proc inl::coverage {codes} {
+    variable bits
+    set top [expr {(1 << $bits) - 1}]
+    if {[llength $codes] == 0} {
+        table::fail "the ramp holds no codes"
+    }
+    set hits [lrepeat [expr {$top + 1}] 0]
+    foreach code $codes {
+        if {![regexp {^(0|[1-9][0-9]*)$} $code] || $code > $top} {
+            table::fail "'$code' is not a code from 0 to $top"
+        }
+        lset hits $code [expr {[lindex $hits $code] + 1}]
+    }
+    set low [::tcl::mathfunc::min {*}$codes]
+    set high [::tcl::mathfunc::max {*}$codes]
+    set missing 0
+    for {set code [expr {$low + 1}]} {$code < $high} {incr code} {
+        if {[lindex $hits $code] == 0} {
+            incr missing
+        }
+    }
+    return [dict create low $low high $high missing $missing \
+        end_lost [expr {max($low, $top - $high)}] hits $hits]
+}
+
 # Worst |INL| and |DNL| in LSB, with INL at the lower edge of each code
 # from the one above the lowest to the highest (profile, from code first)
 # and DNL of the codes between the lowest and the highest
@@ -35,18 +65,10 @@ proc inl::linearity {codes {lost ""}} {
     }
     set top [expr {(1 << $bits) - 1}]
 
-    set hits [lrepeat [expr {$top + 1}] 0]
-    foreach code $codes {
-        if {![regexp {^(0|[1-9][0-9]*)$} $code] || $code > $top} {
-            table::fail "'$code' is not a code from 0 to $top"
-        }
-        lset hits $code [expr {[lindex $hits $code] + 1}]
-    }
-    if {[llength $codes] == 0} {
-        table::fail "the ramp holds no codes"
-    }
-    set low [::tcl::mathfunc::min {*}$codes]
-    set high [::tcl::mathfunc::max {*}$codes]
+    set reached [coverage $codes]
+    set hits [dict get $reached hits]
+    set low [dict get $reached low]
+    set high [dict get $reached high]
     if {$low > $lost || $high < $top - $lost} {
         table::fail "the ramp reaches codes $low to $high only, so the range is not covered"
     }
@@ -75,7 +97,8 @@ proc inl::linearity {codes {lost ""}} {
         set worst_inl [expr {max($worst_inl, abs($edge))}]
     }
     return [dict create inl $worst_inl dnl $worst_dnl profile $profile dnl_profile $dnl \
-        hits_per_code $lsb first [expr {$low + 1}]]
+        hits_per_code $lsb first [expr {$low + 1}] missing [dict get $reached missing] \
+        end_lost [dict get $reached end_lost]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -96,5 +119,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         table::figure ${prefix}hits_per_code [dict get $result hits_per_code] %.2f
         table::figure ${prefix}inl_lsb [dict get $result inl] %.4f
         table::figure ${prefix}dnl_lsb [dict get $result dnl] %.4f
+        table::figure ${prefix}missing_codes [dict get $result missing] %d
+        table::figure ${prefix}end_codes_lost [dict get $result end_lost] %d
     }
 }

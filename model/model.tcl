@@ -203,3 +203,25 @@ proc model::sine {dir parameter_file vref rate samples cycles amplitude {weights
     }
     return $codes
 }
+
+# Test-mode weights, W = Vres(a) - Vres(b) for each unit at input vin.
+# Each unit must be read in phase a, then in phase b.
+proc model::test_weights {dir parameter_file vref vin} {
+    set arguments [common $dir $parameter_file $vref {}]
+    lappend arguments +mode=test +vin=[number vin $vin]
+
+    set weights {}
+    set expected 0
+    foreach row [run $dir $arguments test.dat 8 5] {
+        lassign $row unit phase_a vres_a phase_b vres_b
+        if {$unit != $expected} {
+            table::fail "test mode read unit $unit where unit $expected was due"
+        }
+        if {$phase_a != 0 || $phase_b != 1} {
+            table::fail "test mode read unit $unit in phases $phase_a and $phase_b, not a then b"
+        }
+        lappend weights [expr {$vres_a - $vres_b}]
+        incr expected
+    }
+    return $weights
+}

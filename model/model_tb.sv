@@ -10,6 +10,8 @@ module model_tb;
     logic       ck2   = 1'b0;
     logic       ck2d  = 1'b0;
     logic       rst_n = 1'b0;
+    logic       test_en  = 1'b0;
+    logic [2:0] test_sel = 3'd0;
     real        vin   = 0.0;
     real        vref;
     logic [7:0] d;
@@ -36,8 +38,8 @@ module model_tb;
         .ck1      (ck1),
         .rst_n    (rst_n),
         .t        (t),
-        .test_en  (1'b0),
-        .test_sel (3'd0),
+        .test_en  (test_en),
+        .test_sel (test_sel),
         .d        (d),
         .code     (code),
         .phase    (phase)
@@ -221,8 +223,10 @@ module model_tb;
             end
             for (int i = 0; i < samples; i++)
                 values.push_back(amplitude * $sin(2.0 * 3.14159265358979323846 * cycles * i / samples));
+        end else if (mode == "test") begin
+            values.push_back(real_argument("vin"));
         end else begin
-            $display("model_tb: +mode=%s is not residue, ramp or sine", mode);
+            $display("model_tb: +mode=%s is not residue, ramp, sine or test", mode);
             $fatal(1);
         end
 
@@ -237,6 +241,23 @@ module model_tb;
         convert(values[0]);
         rst_n = 1'b1;
         convert(values[0]);
+
+        // Test mode: each unit in phase a, then in phase b. The phase
+        // toggles at every CK1 rise and the warm-up ends in phase a, so one
+        // more conversion puts the first unit on phase a.
+        if (mode == "test") begin
+            test_en = 1'b1;
+            convert(values[0]);
+            for (int unit = 0; unit < 8; unit++) begin
+                test_sel = 3'(unit);
+                convert(values[0]);
+                $fwrite(out, "%0d %0d %.9e ", unit, phase, vres);
+                convert(values[0]);
+                $fdisplay(out, "%0d %.9e", phase, vres);
+            end
+            $fclose(out);
+            $finish(0);
+        end
 
         // One line a conversion
         foreach (values[i]) begin

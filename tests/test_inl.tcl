@@ -150,5 +150,39 @@ case inl_script_figures {
         }
     }
     expr {[dict get $figures ramp_samples] == 16392 && [near [dict get $figures ramp_inl_lsb] 0.4509 1e-4]
-          && [near [dict get $figures ramp_dnl_lsb] 0.4993 1e-4]}
+          && [near [dict get $figures ramp_dnl_lsb] 0.4993 1e-4] && [dict get $figures ramp_missing_codes] == 0
+          && [dict get $figures ramp_end_codes_lost] == 0}
+}
+
+# ----------------------------------------------------------------------
+# Codes reached
+# ----------------------------------------------------------------------
+
+case inl_missing_code_counted {
+    set result [inl::linearity [density_ramp 16 {500 0 501 32}]]
+    expr {[dict get $result missing] == 1 && [dict get $result end_lost] == 0}
+}
+
+# Codes lost at the ends are a gain error and never count as missing
+case inl_end_codes_apart {
+    set reached [inl::coverage [density_ramp 16 {0 0 1 0 2 48 1020 64 1021 0 1022 0 1023 0}]]
+    expr {[dict get $reached missing] == 0 && [dict get $reached end_lost] == 3
+          && [dict get $reached low] == 2 && [dict get $reached high] == 1020}
+}
+
+case inl_missing_and_lost {
+    set widths {700 0 701 0}
+    for {set code 0} {$code < 5} {incr code} {
+        dict set widths $code 0
+    }
+    set reached [inl::coverage [density_ramp 16 $widths]]
+    expr {[dict get $reached missing] == 2 && [dict get $reached end_lost] == 5}
+}
+
+refuses inl_coverage_no_codes {
+    inl::coverage {}
+}
+
+refuses inl_coverage_code_out_of_range {
+    inl::coverage [concat [density_ramp 16] 1024]
 }

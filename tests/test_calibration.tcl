@@ -1,0 +1,81 @@
+# ----------------------------------------------------------------------
+# test_calibration.tcl   Test-mode calibration of the stage model
+# ----------------------------------------------------------------------
+
+set calibration_dir [file join $root build tests calibration]
+set calibration_vref 0.8
+set calibration_points 16384
+
+# Ideal stage, settled well inside the amplify window
+set calibration_ideal {tau 1e-10 slew 1e12 ota_e1 0 ota_e2 0 ota_e3 0 beta 0.18}
+
+# Weights from the model's test mode, then the ramp decoded with them
+proc calibration_run {name planted {shift 0}} {
+    global calibration_dir calibration_vref calibration_points calibration_ideal
+    set path [file join $calibration_dir $name.par]
+    model::write_parameters $path [dict merge $calibration_ideal $planted]
+    set weights [model::test_weights $calibration_dir $path $calibration_vref 0.1]
+    set applied [concat [lrange $weights $shift end] [lrange $weights 0 [expr {$shift - 1}]]]
+    set ramp [model::ramp $calibration_dir $path $calibration_vref $applied $calibration_points]
+    return [dict create weights $weights measured [dict get $ramp measured] nominal [dict get $ramp nominal]]
+}
+
+case calibration_compiles {
+    file exists [model::compile $calibration_dir]
+}
+
+# ----------------------------------------------------------------------
+# One unit 1 % large
+# ----------------------------------------------------------------------
+
+# Unit 3 reads 1 % above the rest, 8 mV at Vref 0.8 V
+case calibration_planted_weight {
+    set run [calibration_run planted {cs_p3 50.5e-15 cs_n3 50.5e-15}]
+    set ::calibration_planted $run
+    set weights [dict get $run weights]
+    set ok [near [lindex $weights 3] 0.808 1e-6]
+    foreach unit {0 1 2 4 5 6 7} {
+        set ok [expr {$ok && [near [lindex $weights $unit] 0.8 1e-6]}]
+    }
+    set ok
+}
+
+case calibration_planted_inl {
+    set calibrated [inl::linearity [dict get $::calibration_planted measured]]
+    set uncalibrated [inl::linearity [dict get $::calibration_planted nominal]]
+    set ::calibration_uncalibrated_inl [dict get $uncalibrated inl]
+    expr {[dict get $calibrated inl] < 0.5 && [dict get $uncalibrated inl] > 0.5
+          && [dict get $calibrated missing] == 0}
+}
+
+# The same weights one unit over must do worse than none
+case calibration_wrong_units {
+    set run [calibration_run shifted {cs_p3 50.5e-15 cs_n3 50.5e-15} 1]
+    set shifted [inl::linearity [dict get $run measured]]
+    expr {[dict get $shifted inl] > $::calibration_uncalibrated_inl}
+}
+
+# ----------------------------------------------------------------------
+# Every unit 6 % small
+# ----------------------------------------------------------------------
+# The weights follow the units, so the calibrated output is linear but
+# reaches codes 24 to 999 alone. The INL taken over the codes reached
+# reads under 0.1 LSB, and only the end count shows the loss.
+
+case calibration_small_units_lose_ends {
+    set small {}
+    foreach side {p n} {
+        for {set unit 0} {$unit < 8} {incr unit} {
+            dict set small cs_$side$unit 47e-15
+        }
+    }
+    set run [calibration_run small $small]
+    set ::calibration_small $run
+    set reached [inl::coverage [dict get $run measured]]
+    set wide [inl::linearity [dict get $run measured] 64]
+    expr {[dict get $reached end_lost] > 8 && [dict get $reached missing] == 0 && [dict get $wide inl] < 0.5}
+}
+
+refuses calibration_small_units_fail {
+    inl::linearity [dict get $::calibration_small measured]
+}
