@@ -34,9 +34,12 @@ set points 16384
 # Differential input of the test-mode runs, as calib_env.sp holds it
 set test_vin 0.1
 
-# Test-mode run: the conversion that reads unit 0, and the largest step
-set first 7
-set step  0.5n
+# Test-mode run: the conversion that reads unit 0, and the largest step.
+# At ss on mismatch sample 1 every weight moved by under 0.01 % against
+# unit 0 read in conversion 7 with 0.5 ns steps, and by 0.03 % (unit 0)
+# with unit 0 read in conversion 3.
+set first 5
+set step  2n
 
 # ----------------------------------------------------------------------
 # Test-mode weights of the stage
@@ -150,6 +153,10 @@ proc calib::bench {} {
     set calibrated [inl::linearity [dict get $ramp measured]]
     set uncalibrated [inl::linearity [dict get $ramp nominal]]
 
+    # The same ramp decoded with the model's own weights, which are exact
+    # for the model, shows what the back end's resolution leaves
+    set exact [inl::linearity [dict get [model::ramp $model_folder $parameter_file $vref $modelled $points] measured]]
+
     # Each profile starts at its own first code, and a code that one of
     # them does not reach is written as nan
     set channel [open calib_inl.dat w]
@@ -178,6 +185,7 @@ proc calib::bench {} {
     table::figure dnl_cal_lsb [dict get $calibrated dnl]
     table::figure inl_cal_lsb [dict get $calibrated inl]
     table::figure inl_uncal_lsb [dict get $uncalibrated inl]
+    table::figure inl_cal_model_weights_lsb [dict get $exact inl]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
