@@ -21,25 +21,25 @@ source [file join $root measure weights.tcl]
 
 namespace eval calib {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # Front block as the model bench runs it: three warm-up conversions,
+    # zero input at codes 3, 2 and 4, then one input a code
+    variable front {{0 3} {0 3} {0 3} {0 3} {0 2} {0 4} {-0.7 0} {-0.4 1} {-0.2 2} {0.2 4} {0.4 5} {0.7 6}}
+    variable reltol 3e-4
+
+    # Sixteen ramp points a 10-bit code
+    variable points 16384
+
+    # Differential input of the test-mode runs, as calib_env.sp holds it
+    variable test_vin 0.1
+
+    # Test-mode run: the conversion that reads unit 0, and the largest
+    # step. At ss on mismatch sample 1 every weight moved by under 0.01 %
+    # against unit 0 read in conversion 7 with 0.5 ns steps, and by 0.03 %
+    # (unit 0) with unit 0 read in conversion 3.
+    variable first 5
+    variable step  2n
 }
-
-# Front block as the model bench runs it: three warm-up conversions, zero
-# input at codes 3, 2 and 4, then one input a code
-set front {{0 3} {0 3} {0 3} {0 3} {0 2} {0 4} {-0.7 0} {-0.4 1} {-0.2 2} {0.2 4} {0.4 5} {0.7 6}}
-set reltol 3e-4
-
-# Sixteen ramp points a 10-bit code
-set points 16384
-
-# Differential input of the test-mode runs, as calib_env.sp holds it
-set test_vin 0.1
-
-# Test-mode run: the conversion that reads unit 0, and the largest step.
-# At ss on mismatch sample 1 every weight moved by under 0.01 % against
-# unit 0 read in conversion 7 with 0.5 ns steps, and by 0.03 % (unit 0)
-# with unit 0 read in conversion 3.
-set first 5
-set step  2n
 
 # ----------------------------------------------------------------------
 # Test-mode weights of the stage
@@ -90,11 +90,42 @@ proc calib::weights {parent first step} {
 }
 
 # ----------------------------------------------------------------------
+# Measured weights against the model's
+# ----------------------------------------------------------------------
+# Table lines of each unit's two weights and their difference in %, and
+# the difference of largest magnitude with its sign
+
+proc calib::compare {measured modelled} {
+    if {[llength $measured] != 8 || [llength $modelled] != 8} {
+        table::fail "[llength $measured] measured and [llength $modelled] model weights, not 8 of each"
+    }
+    set lines [list "unit weight_mv model_weight_mv error_pct"]
+    set worst 0.0
+    foreach unit {0 1 2 3 4 5 6 7} weight $measured model_weight $modelled {
+        if {![regexp {^[-+0-9.eE]+$} "$weight$model_weight"] || ![string is double -strict $weight]
+                || ![string is double -strict $model_weight] || !($model_weight > 0.0)} {
+            table::fail "unit $unit has weight '$weight' against the model's '$model_weight'"
+        }
+        set error [expr {100.0 * ($weight / $model_weight - 1.0)}]
+        if {abs($error) > abs($worst)} {
+            set worst $error
+        }
+        lappend lines [format "%d %.4f %.4f %.4f" $unit [expr {1e3 * $weight}] [expr {1e3 * $model_weight}] $error]
+    }
+    return [dict create lines $lines worst $worst]
+}
+
+# ----------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------
 
 proc calib::bench {} {
-    global front reltol points test_vin first step
+    variable front
+    variable reltol
+    variable points
+    variable test_vin
+    variable first
+    variable step
     set folder [blocks::start]
 
     # Test-mode weights of this sample
@@ -131,16 +162,8 @@ proc calib::bench {} {
 
     # Measured weights beside the model's own
     set modelled [model::test_weights $model_folder $parameter_file $vref $test_vin]
-    set lines [list "unit weight_mv model_weight_mv error_pct"]
-    set worst 0.0
-    foreach unit {0 1 2 3 4 5 6 7} weight $measured model_weight $modelled {
-        set error [expr {100.0 * ($weight / $model_weight - 1.0)}]
-        if {abs($error) > abs($worst)} {
-            set worst $error
-        }
-        lappend lines [format "%d %.4f %.4f %.4f" $unit [expr {1e3 * $weight}] [expr {1e3 * $model_weight}] $error]
-    }
-    table::write_lines calib_weights.dat $lines
+    set comparison [compare $measured $modelled]
+    table::write_lines calib_weights.dat [dict get $comparison lines]
 
     # Ramp through the model
     set ramp [model::ramp $model_folder $parameter_file $vref $measured $points]
@@ -179,7 +202,7 @@ proc calib::bench {} {
     foreach unit {0 1 2 3 4 5 6 7} weight $measured {
         table::figure weight_${unit}_mv [expr {1e3 * $weight}]
     }
-    table::figure weight_model_error_pct $worst
+    table::figure weight_model_error_pct [dict get $comparison worst]
     table::figure beta [dict get $parameters beta]
     table::figure residue_offset_mv [expr {1e3 * [dict get $parameters residue_offset]}]
     table::figure dnl_cal_lsb [dict get $calibrated dnl]

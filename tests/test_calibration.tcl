@@ -79,3 +79,36 @@ case calibration_small_units_lose_ends {
 refuses calibration_small_units_fail {
     inl::linearity [dict get $::calibration_small measured]
 }
+
+# ----------------------------------------------------------------------
+# Measured weights against the model's
+# ----------------------------------------------------------------------
+
+source [file join $root bench calib.tcl]
+
+case calibration_compare_equal {
+    set weights {0.80 0.79 0.81 0.80 0.80 0.80 0.80 0.80}
+    set result [calib::compare $weights $weights]
+    expr {[dict get $result worst] == 0.0 && [llength [dict get $result lines]] == 9}
+}
+
+# Unit 5 reads 1 % high, unit 2 0.5 % low: the worst keeps its sign
+case calibration_compare_worst {
+    set modelled [lrepeat 8 0.8]
+    set measured [lreplace [lreplace $modelled 5 5 0.808] 2 2 0.796]
+    set result [calib::compare $measured $modelled]
+    set row [lindex [dict get $result lines] 6]
+    expr {[near [dict get $result worst] 1.0 1e-9] && [lindex $row 0] == 5 && [near [lindex $row 3] 1.0 1e-4]}
+}
+
+refuses calibration_compare_seven {
+    calib::compare [lrepeat 7 0.8] [lrepeat 8 0.8]
+}
+
+refuses calibration_compare_zero_model_weight {
+    calib::compare [lrepeat 8 0.8] [lreplace [lrepeat 8 0.8] 3 3 0.0]
+}
+
+refuses calibration_compare_not_a_number {
+    calib::compare [lreplace [lrepeat 8 0.8] 1 1 nan] [lrepeat 8 0.8]
+}
