@@ -168,17 +168,18 @@ proc calib::bench {} {
     # Ramp through the model
     set ramp [model::ramp $model_folder $parameter_file $vref $measured $points]
 
-    # The codes reached are printed before the INL is taken, because the
-    # INL measure refuses a ramp that loses more than 8 codes at an end
+    # The INL is taken over the codes reached and the codes lost at the
+    # ends have their own row, so a stage that stops short of the range
+    # still prints an INL and a fault shows in the INL row instead of
+    # ending the bench
     set reached [inl::coverage [dict get $ramp measured]]
-    table::figure missing_codes [dict get $reached missing] %d
-    table::figure end_codes_lost [dict get $reached end_lost] %d
-    set calibrated [inl::linearity [dict get $ramp measured]]
-    set uncalibrated [inl::linearity [dict get $ramp nominal]]
+    set calibrated [inl::linearity [dict get $ramp measured] [dict get $reached end_lost]]
+    set uncalibrated [inl::linearity [dict get $ramp nominal] [dict get [inl::coverage [dict get $ramp nominal]] end_lost]]
 
     # The same ramp decoded with the model's own weights, which are exact
     # for the model, shows what the back end's resolution leaves
-    set exact [inl::linearity [dict get [model::ramp $model_folder $parameter_file $vref $modelled $points] measured]]
+    set exact_codes [dict get [model::ramp $model_folder $parameter_file $vref $modelled $points] measured]
+    set exact [inl::linearity $exact_codes [dict get [inl::coverage $exact_codes] end_lost]]
 
     # Each profile starts at its own first code, and a code that one of
     # them does not reach is written as nan
@@ -199,6 +200,8 @@ proc calib::bench {} {
     }
     close $channel
 
+    table::figure missing_codes [dict get $reached missing] %d
+    table::figure end_codes_lost [dict get $reached end_lost] %d
     foreach unit {0 1 2 3 4 5 6 7} weight $measured {
         table::figure weight_${unit}_mv [expr {1e3 * $weight}]
     }

@@ -59,8 +59,8 @@ case calibration_wrong_units {
 # Every unit 6 % small
 # ----------------------------------------------------------------------
 # The weights follow the units, so the calibrated output is linear but
-# reaches codes 24 to 999 alone. The INL taken over the codes reached
-# reads under 0.1 LSB, and only the end count shows the loss.
+# reaches codes 23 to 1000 alone. The INL taken over the codes reached, as
+# calib takes it, reads 0.2 LSB, so only the end count can fail.
 
 case calibration_small_units_lose_ends {
     set small {}
@@ -72,12 +72,19 @@ case calibration_small_units_lose_ends {
     set run [calibration_run small $small]
     set ::calibration_small $run
     set reached [inl::coverage [dict get $run measured]]
-    set wide [inl::linearity [dict get $run measured] 64]
-    expr {[dict get $reached end_lost] > 8 && [dict get $reached missing] == 0 && [dict get $wide inl] < 0.5}
+    set reached_inl [inl::linearity [dict get $run measured] [dict get $reached end_lost]]
+    expr {[dict get $reached end_lost] == 23 && [dict get $reached low] == 23 && [dict get $reached high] == 1000
+          && [dict get $reached missing] == 0 && [dict get $reached_inl inl] < 0.5}
 }
 
 refuses calibration_small_units_fail {
     inl::linearity [dict get $::calibration_small measured]
+}
+
+# Decoded with nominal weights, the same stage skips codes at every
+# transition of the sub-ADC (36 in all)
+case calibration_small_units_nominal_missing {
+    expr {[dict get [inl::coverage [dict get $::calibration_small nominal]] missing] > 6}
 }
 
 # ----------------------------------------------------------------------
@@ -111,4 +118,48 @@ refuses calibration_compare_zero_model_weight {
 
 refuses calibration_compare_not_a_number {
     calib::compare [lreplace [lrepeat 8 0.8] 1 1 nan] [lrepeat 8 0.8]
+}
+
+# ----------------------------------------------------------------------
+# Planted unit in a copy of the extracted core
+# ----------------------------------------------------------------------
+
+source [file join $root bench calplant.tcl]
+
+proc calplant_case {} {
+    return [calplant::slurp [file join $::cases mim_extracted.sp]]
+}
+
+case calplant_grows_unit_3 {
+    set text [calplant_case]
+    set planted [calplant::plant $text 3 1.1]
+    set grown {}
+    foreach line [split $planted "\n"] {
+        if {[regexp {w=5\.33500 l=5\.33500} $line]} {
+            lappend grown [lindex $line 0]
+        }
+    }
+    set units [mim::units $planted]
+    expr {$grown eq {x7 x12} && [regexp -line {^x9 sump bp5 sky130_fd_pr__cap_mim_m3_1 +w=4.85 l=4.85$} $planted]
+          && [dict get $units p3 instances] eq {x7} && [regexp -line {^x0 .* w=4.85 l=4.85$} $planted]}
+}
+
+refuses calplant_unit_not_found {
+    calplant::plant [regsub -line {^x12 .*$} [calplant_case] {}] 3 1.1
+}
+
+refuses calplant_unit_without_size {
+    calplant::plant [regsub -line {^(x7 sump bp3 sky130_fd_pr__cap_mim_m3_1) .*$} [calplant_case] {\1}] 3 1.1
+}
+
+case calplant_weight_high {
+    set figures [dict create]
+    for {set unit 0} {$unit < 8} {incr unit} {
+        dict set figures weight_${unit}_mv [expr {$unit == 3 ? 808.0 : 800.0}]
+    }
+    near [calplant::weight_high_pct $figures 3] 1.0 1e-9
+}
+
+refuses calplant_weight_missing {
+    calplant::weight_high_pct {weight_0_mv 800} 3
 }
