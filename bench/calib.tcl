@@ -1,17 +1,10 @@
 # ----------------------------------------------------------------------
 # calib.tcl   INL before and after test-mode calibration
 # ----------------------------------------------------------------------
-# Run by signoff as a command bench, once a corner and mismatch sample.
-# Test mode on the mismatched stage measures the eight unit weights, and
-# the same loaded deck gives every unit's and Cf's drawn capacitance. The
-# model is built as the model bench builds it, from the OTA bench and the
-# front block of this sample, so its feedback factor, residue offset and
-# sampled-input error come from the drawn core. The model's own test mode
-# then gives its weights, which are logged beside the measured ones. A
-# dense ramp is decoded once with the measured weights and once with
-# nominal ones. The comparator offsets are left at zero, because the
-# correction range absorbs them. INL is a static figure, so the ramp runs
-# without noise.
+# The model takes its parameters from block runs of the same sample, as
+# the model bench does, so its unit steps follow the drawn core. The
+# comparator offsets are left at zero, because the correction range
+# absorbs them, and the ramp runs without noise.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root bench blocks.tcl]

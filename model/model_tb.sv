@@ -6,13 +6,13 @@
 
 module model_tb;
 
-    logic       ck1   = 1'b0;
-    logic       ck2   = 1'b0;
-    logic       ck2d  = 1'b0;
-    logic       rst_n = 1'b0;
+    logic       ck1      = 1'b0;
+    logic       ck2      = 1'b0;
+    logic       ck2d     = 1'b0;
+    logic       rst_n    = 1'b0;
     logic       test_en  = 1'b0;
     logic [2:0] test_sel = 3'd0;
-    real        vin   = 0.0;
+    real        vin      = 0.0;
     real        vref;
     logic [7:0] d;
     logic [5:0] t;

@@ -40,6 +40,14 @@ case calibration_planted_weight {
     set ok
 }
 
+refuses calibration_test_mode_bad_input {
+    model::test_weights $calibration_dir [file join $calibration_dir planted.par] 0.8 high
+}
+
+refuses calibration_test_mode_no_parameters {
+    model::test_weights $calibration_dir [file join $calibration_dir no_such.par] 0.8 0.1
+}
+
 case calibration_planted_inl {
     set calibrated [inl::linearity [dict get $::calibration_planted measured]]
     set uncalibrated [inl::linearity [dict get $::calibration_planted nominal]]
