@@ -5,8 +5,10 @@
 * samplers. In test mode the controller ignores the comparators, so the
 * sub-ADC is left out and the thermometer inputs are held low. Its ladder
 * current no longer drops the reference pins, which scales every weight
-* alike, and the model takes Vref from these pins. The including deck sets
-* first, the odd conversion in which unit 0 is read.
+* alike, and the model takes Vref from these pins. The tolerance is the
+* default: at tt this circuit gave every unit's weight fraction within
+* 0.02 % of the whole stage's at 1e-4. The including deck sets first, the
+* odd conversion in which unit 0 is read.
 
 .include timing_10m.sp
 .param ext=0 tstart=1n tedge=200p
