@@ -86,14 +86,27 @@ proc blocks::table_run {folder name deck table columns {may_fail {}}} {
 # ----------------------------------------------------------------------
 # The ota bench itself: its DC sweep gives the static input error over the
 # swing, its loop gain the feedback factor and time constant, and its
-# second OTA the slew current.
+# second OTA the slew current. With parts "static" the slew and loop-gain
+# sections are cut from the deck, which leaves the warm-up, the held
+# operating point, the DC sweep and the noise runs.
 
-proc blocks::ota {parent} {
+proc blocks::ota {parent {parts all}} {
     variable root
+    if {$parts ni {all static}} {
+        table::fail "OTA parts '$parts' are neither all nor static"
+    }
     set folder [folder $parent ota]
     set deck [from_bench [file join $root bench ota.sp] "model block: OTA at the stage feedback factor"]
     while {[lindex $deck end] in {"" .end}} {
         set deck [lrange $deck 0 end-1]
+    }
+    if {$parts eq "static"} {
+        set first [lsearch -glob $deck "\* Slew current, second OTA*"]
+        set last [lsearch -glob $deck "\* DC gain over the output swing*"]
+        if {$first < 1 || $last < $first} {
+            table::fail "ota.sp has no slew section ahead of its DC sweep"
+        }
+        set deck [lreplace $deck $first-1 $last-2]
     }
 
     # Noise, with the holds open again. In the amplify phase the output
@@ -120,7 +133,11 @@ proc blocks::ota {parent} {
 
     lassign [spice::columns [file join $folder ota_sweep.txt] 2] inputs outputs
     set result [polyfit::ota_error $inputs $outputs]
-    foreach name {beta tau_ns slew_ua gain_mid_db gain_min_db amplify_noise_v sample_noise_v} {
+    set names {gain_mid_db gain_min_db amplify_noise_v sample_noise_v}
+    if {$parts eq "all"} {
+        lappend names beta tau_ns slew_ua
+    }
+    foreach name $names {
         dict set result $name [spice::value $log $name]
     }
     return $result
@@ -162,15 +179,11 @@ proc blocks::offsets {parent {steps 3}} {
 # {vin code}; the first three warm up. The residue is read 0.2 ns before
 # CK2 falls, as the stage bench reads its own.
 
-proc blocks::front {parent conversions reltol} {
+# Core environment, sub-ADC and sources of a conversion list, after a
+# timing file. Each conversion is {vin code}.
+proc blocks::drive {conversions} {
     variable root
-    set folder [folder $parent front]
-    set count [llength $conversions]
-    set stop [format %.1f [expr {1 + 100 * $count}]]
-
-    set deck [deck "model block: sampling network and core, bench-set unit bits"]
-    lappend deck ".options reltol=$reltol"
-    lappend deck ".include [file join $root bench timing_10m.sp]"
+    set deck {}
     lappend deck ".param ext=0 tstart=1n tedge=200p vcm_v={vdd/2} vref_v=0.4 vcmi_v=1.1"
     lappend deck ".include [file join $root bench core_env.sp]"
     lappend deck ".include [file join $root netlist subadc.sp]"
@@ -206,6 +219,19 @@ proc blocks::front {parent conversions reltol} {
         lappend deck "vbit$unit bit$unit 0 pwl([join $points { }])" "rbit$unit bit$unit d$unit 2k"
     }
 
+    return $deck
+}
+
+proc blocks::front {parent conversions reltol} {
+    variable root
+    set folder [folder $parent front]
+    set count [llength $conversions]
+    set stop [format %.1f [expr {1 + 100 * $count}]]
+
+    set deck [deck "model block: sampling network and core, bench-set unit bits"]
+    lappend deck ".options reltol=$reltol"
+    lappend deck ".include [file join $root bench timing_10m.sp]"
+    lappend deck {*}[drive $conversions]
     lappend deck .control "save vresp vresn vrefp vrefn ck2 vdd" "tran 0.2n ${stop}n 0 2n"
     lappend deck "meas tran vdd_v find v(vdd) at=0.9n" "let half = vdd_v / 2"
     lappend deck {echo "vin code vres vref" > front.dat}
@@ -228,6 +254,273 @@ proc blocks::front {parent conversions reltol} {
         table::fail "front.dat holds [llength $rows] conversions, not [expr {$count - 3}]"
     }
     return $rows
+}
+
+# ----------------------------------------------------------------------
+# Core settling at 20 MS/s
+# ----------------------------------------------------------------------
+# The front block's circuit at 20 MS/s timing: three warm-up conversions
+# at zero input, then one conversion a step, each {vin code}. Each step's
+# output is returned from CK2D rise (t_start) to CK2 fall (t_end) as
+# {time volts} pairs from t_start, every 0.1 ns up to 0.2 ns before CK2
+# falls, where the next-stage sampler starts to kick it. The residue vres
+# is read at t_end itself, the end of the model's amplify window.
+
+proc blocks::settle {parent steps reltol} {
+    variable root
+    set folder [folder $parent settle]
+    set conversions [concat {{0 3} {0 3} {0 3}} $steps]
+    set count [llength $conversions]
+    set stop [format %.1f [expr {1 + 50 * $count}]]
+
+    set deck [deck "model block: core settling at 20 MS/s, bench-set unit bits"]
+    lappend deck ".options reltol=$reltol"
+    lappend deck ".include [file join $root bench timing_20m.sp]"
+    lappend deck {*}[drive $conversions]
+    lappend deck .control "save vresp vresn vrefp vrefn ck2 ck2d vdd" "tran 0.1n ${stop}n 0 0.5n"
+    lappend deck "meas tran vdd_v find v(vdd) at=0.9n" "let half = vdd_v / 2"
+    lappend deck {echo "vin code t_start t_end vres vref" > settle.dat}
+    set index 3
+    foreach step $steps {
+        lassign $step vin code
+        incr index
+        lappend deck "unlet t_start t_end outp outn refp refn"
+        lappend deck "meas tran t_start when v(ck2d) = \$&half rise=$index"
+        lappend deck "meas tran t_end when v(ck2) = \$&half fall=$index"
+        foreach {name node} {outp vresp outn vresn refp vrefp refn vrefn} {
+            lappend deck "meas tran $name find v($node) at=\$&t_end"
+        }
+        lappend deck "let vres = outp - outn" "let vref = refp - refn"
+        lappend deck "echo \"$vin $code \$&t_start \$&t_end \$&vres \$&vref\" >> settle.dat"
+    }
+    lappend deck "wrdata settle_wave.txt v(vresp)-v(vresn)" .endc .end
+    set rows [table_run $folder settle $deck settle.dat {vin code t_start t_end vres vref}]
+    if {[llength $rows] != [llength $steps]} {
+        table::fail "settle.dat holds [llength $rows] steps, not [llength $steps]"
+    }
+
+    lassign [spice::columns [file join $folder settle_wave.txt] 2] times volts
+    set result {}
+    foreach row $rows {
+        set start [dict get $row t_start]
+        set last [expr {[dict get $row t_end] - 0.2e-9}]
+        dict set row window [expr {[dict get $row t_end] - $start}]
+        dict set row wave [resample $times $volts $start $last 0.1e-9]
+        lappend result $row
+    }
+    return $result
+}
+
+# Linear interpolation of a waveform every step from first to last, as
+# {time volts} pairs with time counted from first
+proc blocks::resample {times volts first last step} {
+    set count [expr {int(floor(($last - $first) / $step + 1e-6)) + 1}]
+    if {$count < 2 || $first < [lindex $times 0] || $last > [lindex $times end]} {
+        table::fail "the waveform does not cover [format %.3g $first] to [format %.3g $last] s"
+    }
+    set pairs {}
+    set index 0
+    set size [llength $times]
+    for {set point 0} {$point < $count} {incr point} {
+        set time [expr {$first + $point * $step}]
+        while {$index < $size - 2 && [lindex $times $index+1] < $time} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times $index+1]
+        set v0 [lindex $volts $index]
+        set v1 [lindex $volts $index+1]
+        set value [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0) : $v1}]
+        lappend pairs [list [expr {$point * $step}] $value]
+    }
+    return $pairs
+}
+
+# ----------------------------------------------------------------------
+# Settling parameters from one step
+# ----------------------------------------------------------------------
+# The model's amplify phase, as amplified() in stage_model.sv: a fraction
+# tail of the step settles with tail_tau, the rest slews at slew and then
+# settles with tau.
+
+proc blocks::amplified {target window settling} {
+    dict with settling {}
+    if {$window <= 0.0} {
+        return 0.0
+    }
+    set fast [expr {$target * (1.0 - $tail)}]
+    set limit [expr {$slew * $tau}]
+    set size [expr {abs($fast)}]
+    set sign [expr {$fast < 0.0 ? -1.0 : 1.0}]
+    if {$size < $limit} {
+        set value [expr {$fast * (1.0 - exp(-$window / $tau))}]
+    } elseif {$window <= ($size - $limit) / $slew} {
+        set value [expr {$sign * $slew * $window}]
+    } else {
+        set value [expr {$fast - $sign * $limit * exp(-($window - ($size - $limit) / $slew) / $tau)}]
+    }
+    return [expr {$value + $target * $tail * (1.0 - exp(-$window / $tail_tau))}]
+}
+
+# Weighted squared error of the model against a step's waveform. Each
+# point is weighted by the inverse of the step's remaining error there
+# (floored at 1 mV), so the late points, which set the residue at the end
+# of the window, count as much as the slewing.
+proc blocks::settle_cost {target wave settling} {
+    set sum 0.0
+    foreach pair $wave {
+        lassign $pair time volts
+        set weight [expr {1.0 / (abs($target - $volts) + 1e-3)}]
+        set sum [expr {$sum + pow($weight * ([amplified $target $time $settling] - $volts), 2)}]
+    }
+    return [expr {$sum / [llength $wave]}]
+}
+
+# Nelder-Mead search from start with initial steps scales, for a fixed
+# number of iterations. cost is a command that takes a point.
+proc blocks::simplex {cost start scales iterations} {
+    set size [llength $start]
+    set points [list $start]
+    for {set axis 0} {$axis < $size} {incr axis} {
+        set point $start
+        lset point $axis [expr {[lindex $start $axis] + [lindex $scales $axis]}]
+        lappend points $point
+    }
+    set values [lmap point $points {{*}$cost $point}]
+
+    for {set iteration 0} {$iteration < $iterations} {incr iteration} {
+        set order [lsort -real -indices $values]
+        set points [lmap index $order {lindex $points $index}]
+        set values [lmap index $order {lindex $values $index}]
+
+        # Centre of all points but the worst
+        set centre [lrepeat $size 0.0]
+        foreach point [lrange $points 0 end-1] {
+            set centre [lmap c $centre x $point {expr {$c + $x / $size}}]
+        }
+        set worst [lindex $points end]
+        set reflected [lmap c $centre x $worst {expr {2.0 * $c - $x}}]
+        set value [{*}$cost $reflected]
+
+        if {$value < [lindex $values 0]} {
+            set expanded [lmap c $centre x $worst {expr {3.0 * $c - 2.0 * $x}}]
+            set expanded_value [{*}$cost $expanded]
+            if {$expanded_value < $value} {
+                lset points end $expanded
+                lset values end $expanded_value
+            } else {
+                lset points end $reflected
+                lset values end $value
+            }
+        } elseif {$value < [lindex $values end-1]} {
+            lset points end $reflected
+            lset values end $value
+        } else {
+            set contracted [lmap c $centre x $worst {expr {0.5 * ($c + $x)}}]
+            set contracted_value [{*}$cost $contracted]
+            if {$contracted_value < [lindex $values end]} {
+                lset points end $contracted
+                lset values end $contracted_value
+            } else {
+                # Shrink towards the best point
+                set best [lindex $points 0]
+                for {set index 1} {$index <= $size} {incr index} {
+                    set point [lmap b $best x [lindex $points $index] {expr {0.5 * ($b + $x)}}]
+                    lset points $index $point
+                    lset values $index [{*}$cost $point]
+                }
+            }
+        }
+    }
+    set best [lindex [lsort -real -indices $values] 0]
+    return [list [lindex $points $best] [lindex $values $best]]
+}
+
+# Settling parameters from their search coordinates: log slew, log tau,
+# then the tail fraction and log tail_tau. Out-of-range points cost 1e30.
+proc blocks::settling_of {point} {
+    lassign $point log_slew log_tau tail log_tail_tau
+    set settling [dict create slew [expr {exp($log_slew)}] tau [expr {exp($log_tau)}] tail 0.0 tail_tau [expr {exp($log_tau)}]]
+    if {$tail ne ""} {
+        dict set settling tail $tail
+        dict set settling tail_tau [expr {exp($log_tail_tau)}]
+    }
+    return $settling
+}
+
+proc blocks::point_cost {target wave point} {
+    set settling [settling_of $point]
+    if {[llength $point] > 2} {
+        set tail [dict get $settling tail]
+        if {$tail < 0.0 || $tail > 0.2 || [dict get $settling tail_tau] < 2.0 * [dict get $settling tau]
+            || [dict get $settling tail_tau] > 100e-9} {
+            return 1e30
+        }
+    }
+    return [settle_cost $target $wave $settling]
+}
+
+# Slew rate and time constant that bring the model's amplify phase onto
+# one step's waveform, the step ending at target. A tail with its own
+# time constant is kept where it halves the weighted error. Returns the
+# settling parameters with the two errors (cost_single, cost_tail).
+proc blocks::settle_fit {target wave} {
+    if {[llength $wave] < 50} {
+        table::fail "a step waveform of [llength $wave] points is too short to fit"
+    }
+    if {abs($target) < 0.1} {
+        table::fail "a step to [format %.3f $target] V is too small to fit a slew rate"
+    }
+
+    # Start from the steepest 1 ns and the late decay
+    set steepest 0.0
+    for {set index 10} {$index < [llength $wave]} {incr index} {
+        lassign [lindex $wave $index-10] t0 v0
+        lassign [lindex $wave $index] t1 v1
+        set steepest [expr {max($steepest, abs($v1 - $v0) / ($t1 - $t0))}]
+    }
+    set count [llength $wave]
+    lassign [lindex $wave [expr {int(0.6 * $count)}]] t0 v0
+    lassign [lindex $wave end] t1 v1
+    set gap0 [expr {abs($target - $v0)}]
+    set gap1 [expr {abs($target - $v1)}]
+    set tau 2e-9
+    if {$gap1 > 0.0 && $gap0 > $gap1} {
+        set tau [expr {min(20e-9, max(0.3e-9, ($t1 - $t0) / log($gap0 / $gap1)))}]
+    }
+    if {$steepest <= 0.0} {
+        table::fail "the step waveform does not move"
+    }
+
+    set cost [list [namespace current]::point_cost $target $wave]
+    lassign [simplex $cost [list [expr {log($steepest)}] [expr {log($tau)}]] {0.2 0.2} 150] single cost_single
+    lassign $single log_slew log_tau
+    lassign [simplex $cost [list $log_slew $log_tau 0.005 [expr {$log_tau + log(3.0)}]] {0.1 0.1 0.005 0.5} 400] double cost_tail
+
+    if {$cost_tail < 0.5 * $cost_single} {
+        set settling [settling_of $double]
+    } else {
+        set settling [settling_of $single]
+    }
+    dict set settling cost_single $cost_single
+    dict set settling cost_tail $cost_tail
+    return $settling
+}
+
+# Worst residue difference between the model and the core's steps at the
+# end of the window. The model must have reached the bench's code.
+proc blocks::settle_error {rows results} {
+    if {[llength $rows] == 0 || [llength $rows] != [llength $results]} {
+        table::fail "[llength $results] model residues for [llength $rows] steps"
+    }
+    set worst 0.0
+    foreach row $rows result $results {
+        if {[dict get $result code] != int([dict get $row code])} {
+            table::fail "the model took code [dict get $result code] at [dict get $row vin] V, the bench [dict get $row code]"
+        }
+        set worst [expr {max($worst, abs([dict get $result vres] - [dict get $row vres]))}]
+    }
+    return $worst
 }
 
 # ----------------------------------------------------------------------
@@ -365,10 +658,13 @@ proc blocks::front_fit {caps ota rows} {
     return $result
 }
 
-# The slew rate takes the slew current into an estimated load a side:
-# the next stage's 200 fF, 100 fF of CMFB and OTA output, and Cf in
-# series with the rest of the summing node.
-proc blocks::parameters {caps ota offsets front} {
+# Settling comes from a fit of the core's own step (settle_fit). Without
+# one, the slew rate takes the OTA bench's slew current into an estimated
+# load a side (the next stage's 200 fF, 100 fF of CMFB and OTA output,
+# and Cf in series with the rest of the summing node) and tau is the OTA
+# bench's. That needs the whole OTA bench, and the drawn core settles
+# more slowly than either figure says.
+proc blocks::parameters {caps ota offsets front {settling {}}} {
     set parameters [dict create]
     foreach side {p n} {
         for {set unit 0} {$unit < 8} {incr unit} {
@@ -379,10 +675,20 @@ proc blocks::parameters {caps ota offsets front} {
     foreach name {ota_e1 ota_e2 ota_e3} {
         dict set parameters $name [dict get $ota $name]
     }
-    set tau [expr {1e-9 * [dict get $ota tau_ns]}]
-    dict set parameters tau $tau
-    set load [expr {300e-15 + [dict get $caps fp] * (1.0 - [dict get $ota beta])}]
-    dict set parameters slew [expr {2.0 * 1e-6 * [dict get $ota slew_ua] / $load}]
+    if {[dict size $settling] > 0} {
+        foreach name {tau slew tail tail_tau} {
+            dict set parameters $name [dict get $settling $name]
+        }
+    } else {
+        foreach name {tau_ns slew_ua beta} {
+            if {![dict exists $ota $name]} {
+                table::fail "no settling fit and no $name from the OTA bench"
+            }
+        }
+        dict set parameters tau [expr {1e-9 * [dict get $ota tau_ns]}]
+        set load [expr {300e-15 + [dict get $caps fp] * (1.0 - [dict get $ota beta])}]
+        dict set parameters slew [expr {2.0 * 1e-6 * [dict get $ota slew_ua] / $load}]
+    }
     dict for {name value} $front {
         dict set parameters $name $value
     }

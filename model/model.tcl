@@ -150,14 +150,17 @@ proc model::common {dir parameter_file vref weights} {
     return $arguments
 }
 
-proc model::residues {dir parameter_file vref vins} {
+proc model::residues {dir parameter_file vref vins {rate 10}} {
     if {[llength $vins] == 0} {
         table::fail "no inputs for the residue run"
+    }
+    if {$rate ni {10 20}} {
+        table::fail "rate $rate MS/s is neither 10 nor 20"
     }
     set arguments [common $dir $parameter_file $vref {}]
     set inputs [file join [file normalize $dir] residue_inputs.dat]
     table::write_lines $inputs [lmap vin $vins {number vin $vin}]
-    lappend arguments +mode=residue +inputs=$inputs
+    lappend arguments +mode=residue +rate=$rate +inputs=$inputs
 
     set result {}
     foreach row [run $dir $arguments residue.dat [llength $vins] 3] vin $vins {

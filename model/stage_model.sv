@@ -30,6 +30,8 @@ module stage_model (
     real ota_e3          = 0.0;
     real tau             = 4e-9;     // closed-loop settling time constant (s)
     real slew            = 1e8;      // differential output slew rate (V/s)
+    real tail            = 0.0;      // fraction of the step that settles with tail_tau
+    real tail_tau        = 10e-9;    // time constant of the slow tail (s)
     real residue_offset  = 0.0;      // residue offset at the output (V)
     real comp_offset [6] = '{0.0, 0.0, 0.0,                      // comparator offsets, input-referred (V)
                              0.0, 0.0, 0.0};
@@ -83,6 +85,8 @@ module stage_model (
             else if (name == "ota_e3")                     ota_e3 = value;
             else if (name == "tau")                        tau = value;
             else if (name == "slew")                       slew = value;
+            else if (name == "tail")                       tail = value;
+            else if (name == "tail_tau")                   tail_tau = value;
             else if (name == "residue_offset")             residue_offset = value;
             else if (name == "noise_rms")                  noise_rms = value;
             else if (name == "seed")                       seed = int'(value);
@@ -97,6 +101,10 @@ module stage_model (
         end
         if (count == 0) begin
             $display("stage_model: no parameters in %s", path);
+            $fatal(1);
+        end
+        if (!(tau > 0.0) || !(slew > 0.0) || !(tail_tau > 0.0) || tail < 0.0 || !(tail < 1.0)) begin
+            $display("stage_model: tau, slew or tail out of range in %s", path);
             $fatal(1);
         end
         for (int k = 1; k < 7; k++)
@@ -151,18 +159,23 @@ module stage_model (
     endfunction
 
     // Slewing, then a single-pole approach, from a reset output
-    function automatic real amplified(input real target, input real window);
+    function automatic real slewed(input real target, input real window);
         real limit;
         real slewing;
         limit = slew * tau;
-        if (window <= 0.0)
-            return 0.0;
         if (target > -limit && target < limit)
             return target * (1.0 - $exp(-window / tau));
         slewing = ((target > 0.0 ? target : -target) - limit) / slew;
         if (window <= slewing)
             return (target > 0.0 ? slew : -slew) * window;
         return target - (target > 0.0 ? limit : -limit) * $exp(-(window - slewing) / tau);
+    endfunction
+
+    // The tail fraction of the step settles on its own, with tail_tau
+    function automatic real amplified(input real target, input real window);
+        if (window <= 0.0)
+            return 0.0;
+        return slewed(target * (1.0 - tail), window) + target * tail * (1.0 - $exp(-window / tail_tau));
     endfunction
 
     // Sampling instant

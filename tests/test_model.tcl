@@ -54,6 +54,47 @@ case model_partial_settling {
     near [dict get [lindex $result 0] vres] [expr {0.2 * (1.0 - exp(-4.55))}] 1e-6
 }
 
+# At 20 MS/s the amplify window is 19.5 ns. Input 0.05 V at Vref 0.8 V
+# makes a residue step of 0.2 V with code 3.
+proc window_residue {name parameters} {
+    set result [model::residues $::model_dir [model_parameters $name $parameters] 0.8 {0.05} 20]
+    return [dict get [lindex $result 0] vres]
+}
+
+case model_slewing_then_settling {
+    # Slewing at 10 V/us to within slew * tau = 20 mV takes 18 ns, which
+    # leaves 1.5 ns of settling with tau 2 ns
+    set vres [window_residue slewing.par [dict merge $settled {tau 2e-9 slew 10e6}]]
+    near $vres [expr {0.2 - 0.02 * exp(-0.75)}] 1e-6
+}
+
+case model_slewing_throughout {
+    # At 5 V/us the 19.5 ns window ends while the output still slews
+    set vres [window_residue slew_only.par [dict merge $settled {tau 2e-9 slew 5e6}]]
+    near $vres [expr {5e6 * 19.5e-9}] 1e-6
+}
+
+case model_tail {
+    # A tenth of the step settles with 10 ns, the rest at once
+    set vres [window_residue tail.par [dict merge $settled {tail 0.1 tail_tau 10e-9}]]
+    near $vres [expr {0.2 * (1.0 - 0.1 * exp(-1.95))}] 1e-6
+}
+
+case model_tail_slewing {
+    # The 180 mV fast part slews for 16 ns at 10 V/us, then settles for
+    # 3.5 ns with tau 2 ns, while 20 mV settles with 8 ns
+    set vres [window_residue tail_slew.par [dict merge $settled {tau 2e-9 slew 10e6 tail 0.1 tail_tau 8e-9}]]
+    near $vres [expr {0.18 - 0.02 * exp(-1.75) + 0.02 * (1.0 - exp(-19.5 / 8.0))}] 1e-6
+}
+
+refuses model_tail_out_of_range {
+    window_residue tail_range.par [dict merge $settled {tail 1.5}]
+}
+
+refuses model_residue_rate {
+    model::residues $model_dir [model_parameters ideal.par $settled] 0.8 {0.1} 15
+}
+
 # ----------------------------------------------------------------------
 # Ramp and sine through the back end
 # ----------------------------------------------------------------------
