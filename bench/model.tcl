@@ -34,8 +34,9 @@ set held_out  {{-0.69 0} {0.45 5}}
 set reltol 3e-4
 
 # The settling steps are judged to 0.3 mV. At tt their residues moved by
-# 0.051 mV at most between 3e-4 and 1e-4, and by 0.019 mV between a
-# largest step of 0.5 ns and 0.1 ns.
+# 0.016 mV at most between 1e-4 and 3e-5 (at the same cost), by 0.051 mV
+# between 3e-4 and 1e-4, and by 0.019 mV between a largest time step of
+# 0.5 ns and 0.1 ns.
 set settle_reltol 1e-4
 
 # Coherent record at 20 MS/s, -1 dBFS near Nyquist
@@ -65,6 +66,9 @@ table::main {
     set step_vref 0.0
     foreach step $steps {
         set step_vref [expr {$step_vref + [dict get $step vref] / [llength $steps]}]
+        if {abs([dict get $step window] - 19.5e-9) > 0.05e-9} {
+            table::fail "the core's amplify window is [format %.2f [expr {1e9 * [dict get $step window]}]] ns, the model's 19.5 ns"
+        }
     }
     set static_file [file join $folder model_parameters_settled.txt]
     model::write_parameters $static_file [dict replace [blocks::parameters $caps $ota $offsets $fit $settled] noise_rms 0.0]

@@ -181,3 +181,87 @@ refuses model_even_cycles {
 refuses model_not_compiled {
     model::residues [file join $model_dir no_build] [model_parameters ideal.par $settled] 0.8 {0.1}
 }
+
+# ----------------------------------------------------------------------
+# Settling fit and its judgement
+# ----------------------------------------------------------------------
+
+source [file join $root bench blocks.tcl]
+
+# A step's waveform from the model itself, every 0.1 ns to 19.3 ns
+proc model_wave {target settling} {
+    set wave {}
+    for {set point 0} {$point <= 193} {incr point} {
+        set time [expr {$point * 0.1e-9}]
+        lappend wave [list $time [blocks::amplified $target $time $settling]]
+    }
+    return $wave
+}
+
+case settle_mirror {
+    # The bench's copy of amplified() against the model's own
+    set settling {slew 10e6 tau 2e-9 tail 0.1 tail_tau 8e-9}
+    set vres [window_residue mirror.par [dict merge $settled $settling]]
+    near $vres [blocks::amplified 0.2 19.5e-9 $settling] 1e-9
+}
+
+case settle_fit_single {
+    # Single pole: the fit finds slew and tau again and predicts a
+    # quarter-scale step to 10 uV
+    set truth {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}
+    set fit [blocks::settle_fit 0.77 [model_wave 0.77 $truth]]
+    expr {[near [dict get $fit slew] 90e6 2e6] && [near [dict get $fit tau] 4.2e-9 0.05e-9]
+          && [near [blocks::amplified 0.2 19.5e-9 $fit] [blocks::amplified 0.2 19.5e-9 $truth] 1e-5]}
+}
+
+case settle_fit_tail {
+    # A 3.9 mV tail with 12 ns under a 2.5 ns main pole, which leaves
+    # 0.2 mV of a quarter-scale step at the end of the window, is kept, and
+    # that step is predicted to 10 uV
+    set truth {slew 120e6 tau 2.5e-9 tail 0.005 tail_tau 12e-9}
+    set fit [blocks::settle_fit 0.77 [model_wave 0.77 $truth]]
+    expr {[near [dict get $fit tail] 0.005 0.001] && [near [dict get $fit tail_tau] 12e-9 2e-9]
+          && [near [blocks::amplified 0.2 19.5e-9 $fit] [blocks::amplified 0.2 19.5e-9 $truth] 1e-5]}
+}
+
+refuses settle_fit_short {
+    blocks::settle_fit 0.77 [lrange [model_wave 0.77 {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}] 0 20]
+}
+
+refuses settle_fit_flat {
+    blocks::settle_fit 0.77 [lmap pair [model_wave 0.77 {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}] {list [lindex $pair 0] 0.0}]
+}
+
+refuses settle_fit_small_step {
+    blocks::settle_fit 0.02 [model_wave 0.02 {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}]
+}
+
+case settle_error_worst {
+    set rows [list [dict create vin -0.69 code 0 vres -0.3728] [dict create vin 0.45 code 5 vres 0.2073]]
+    set results [list [dict create vin -0.69 code 0 vres -0.3731] [dict create vin 0.45 code 5 vres 0.2075]]
+    near [blocks::settle_error $rows $results] 0.3e-3 1e-9
+}
+
+refuses settle_error_code {
+    blocks::settle_error [list [dict create vin 0.45 code 5 vres 0.2073]] [list [dict create vin 0.45 code 4 vres 0.2073]]
+}
+
+refuses settle_error_missing {
+    blocks::settle_error [list [dict create vin 0.45 code 5 vres 0.2073] [dict create vin -0.69 code 0 vres -0.37]] \
+        [list [dict create vin 0.45 code 5 vres 0.2073]]
+}
+
+case settle_resample {
+    # A ramp of 1 V/ns sampled at uneven points, read every 0.1 ns
+    set pairs [blocks::resample {0 0.3e-9 0.35e-9 1e-9} {0 0.3 0.35 1.0} 0.1e-9 0.9e-9 0.1e-9]
+    set ok [expr {[llength $pairs] == 9}]
+    foreach pair $pairs {
+        lassign $pair time volts
+        set ok [expr {$ok && [near $volts [expr {1e9 * $time + 0.1}] 1e-9]}]
+    }
+    set ok
+}
+
+refuses settle_resample_outside {
+    blocks::resample {0 1e-9} {0 1} 0.5e-9 1.5e-9 0.1e-9
+}
