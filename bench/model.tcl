@@ -18,9 +18,10 @@ source [file join $root measure sndr.tcl]
 # then one input a code with its residue near zero
 set front {{0 3} {0 3} {0 3} {0 3} {0 2} {0 4} {-0.7 0} {-0.4 1} {-0.2 2} {0.2 4} {0.4 5} {0.7 6}}
 
-# Inputs midway between the front block's, each 20 mV or more from every
-# threshold (+-99, +-298 and +-497 mV at the measured Vref) once the
-# comparator offsets are added
+# Inputs 50 mV or more from every input of the front block, so the
+# comparison does not rest on the fitted table's own points, and 20 mV or
+# more from every threshold (+-99, +-298 and +-497 mV at the measured Vref)
+# once the comparator offsets are added
 set inputs {-0.78 -0.62 -0.55 -0.45 -0.35 -0.25 -0.15 -0.05 0.05 0.15 0.25 0.35 0.45 0.55 0.62 0.78}
 
 # Settling steps with the codes the controller takes: full scale (0.77 V
@@ -73,7 +74,7 @@ table::main {
     set static_file [file join $folder model_parameters_settled.txt]
     model::write_parameters $static_file [dict replace [blocks::parameters $caps $ota $offsets $fit $settled] noise_rms 0.0]
     set targets [model::residues $model_folder $static_file $step_vref [lmap step $steps {dict get $step vin}] 20]
-    blocks::settle_error [lrange $steps 0 0] [lrange $targets 0 0]
+    set settled_error [blocks::settle_error $steps $targets]
     set target [dict get [lindex $targets 0] vres]
     set settling [blocks::settle_fit $target [dict get [lindex $steps 0] wave]]
     set parameters [blocks::parameters $caps $ota $offsets $fit $settling]
@@ -84,6 +85,7 @@ table::main {
     set predicted [model::residues $model_folder $quiet_file $step_vref [lmap step $steps {dict get $step vin}] 20]
     set settle_error [blocks::settle_error [lrange $steps 1 end] [lrange $predicted 1 end]]
     set fit_error [blocks::settle_error [lrange $steps 0 0] [lrange $predicted 0 0]]
+    set model_step_error [blocks::settle_error $predicted $targets]
 
     set channel [open model_settle20.dat w]
     puts $channel "vin code vres_transistor vres_model vres_settled"
@@ -150,6 +152,8 @@ table::main {
     table::figure threshold_distance_mv [expr {1e3 * $nearest}]
     table::figure settle20_residue_error_mv [expr {1e3 * $settle_error}]
     table::figure settle20_fit_error_mv [expr {1e3 * $fit_error}]
+    table::figure settle20_step_error_mv [expr {1e3 * $settled_error}]
+    table::figure settle20_model_step_error_mv [expr {1e3 * $model_step_error}]
     table::figure sndr_20msps_db [dict get $spectrum sndr_db]
     table::figure ota_gain_mid_db [dict get $ota gain_mid_db]
     table::figure tau_ns [expr {1e9 * [dict get $settling tau]}]
