@@ -493,9 +493,9 @@ proc blocks::settle_fit {target wave} {
     }
 
     set cost [list [namespace current]::point_cost $target $wave]
-    lassign [simplex $cost [list [expr {log($steepest)}] [expr {log($tau)}]] {0.2 0.2} 150] single cost_single
+    lassign [simplex $cost [list [expr {log($steepest)}] [expr {log($tau)}]] {0.2 0.2} 300] single cost_single
     lassign $single log_slew log_tau
-    lassign [simplex $cost [list $log_slew $log_tau 0.005 [expr {$log_tau + log(3.0)}]] {0.1 0.1 0.005 0.5} 400] double cost_tail
+    lassign [simplex $cost [list $log_slew $log_tau 0.005 [expr {$log_tau + log(3.0)}]] {0.1 0.1 0.005 0.5} 800] double cost_tail
 
     if {$cost_tail < 0.5 * $cost_single} {
         set settling [settling_of $double]
