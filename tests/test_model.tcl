@@ -54,6 +54,47 @@ case model_partial_settling {
     near [dict get [lindex $result 0] vres] [expr {0.2 * (1.0 - exp(-4.55))}] 1e-6
 }
 
+# At 20 MS/s the amplify window is 19.5 ns. Input 0.05 V at Vref 0.8 V
+# makes a residue step of 0.2 V with code 3.
+proc window_residue {name parameters} {
+    set result [model::residues $::model_dir [model_parameters $name $parameters] 0.8 {0.05} 20]
+    return [dict get [lindex $result 0] vres]
+}
+
+case model_slewing_then_settling {
+    # Slewing at 10 V/us to within slew * tau = 20 mV takes 18 ns, which
+    # leaves 1.5 ns of settling with tau 2 ns
+    set vres [window_residue slewing.par [dict merge $settled {tau 2e-9 slew 10e6}]]
+    near $vres [expr {0.2 - 0.02 * exp(-0.75)}] 1e-6
+}
+
+case model_slewing_throughout {
+    # At 5 V/us the 19.5 ns window ends while the output still slews
+    set vres [window_residue slew_only.par [dict merge $settled {tau 2e-9 slew 5e6}]]
+    near $vres [expr {5e6 * 19.5e-9}] 1e-6
+}
+
+case model_tail {
+    # A tenth of the step settles with 10 ns, the rest at once
+    set vres [window_residue tail.par [dict merge $settled {tail 0.1 tail_tau 10e-9}]]
+    near $vres [expr {0.2 * (1.0 - 0.1 * exp(-1.95))}] 1e-6
+}
+
+case model_tail_slewing {
+    # The 180 mV fast part slews for 16 ns at 10 V/us, then settles for
+    # 3.5 ns with tau 2 ns, while 20 mV settles with 8 ns
+    set vres [window_residue tail_slew.par [dict merge $settled {tau 2e-9 slew 10e6 tail 0.1 tail_tau 8e-9}]]
+    near $vres [expr {0.18 - 0.02 * exp(-1.75) + 0.02 * (1.0 - exp(-19.5 / 8.0))}] 1e-6
+}
+
+refuses model_tail_out_of_range {
+    window_residue tail_range.par [dict merge $settled {tail 1.5}]
+}
+
+refuses model_residue_rate {
+    model::residues $model_dir [model_parameters ideal.par $settled] 0.8 {0.1} 15
+}
+
 # ----------------------------------------------------------------------
 # Ramp and sine through the back end
 # ----------------------------------------------------------------------
@@ -139,4 +180,88 @@ refuses model_even_cycles {
 
 refuses model_not_compiled {
     model::residues [file join $model_dir no_build] [model_parameters ideal.par $settled] 0.8 {0.1}
+}
+
+# ----------------------------------------------------------------------
+# Settling fit and its judgement
+# ----------------------------------------------------------------------
+
+source [file join $root bench blocks.tcl]
+
+# A step's waveform from the model itself, every 0.1 ns to 19.3 ns
+proc model_wave {target settling} {
+    set wave {}
+    for {set point 0} {$point <= 193} {incr point} {
+        set time [expr {$point * 0.1e-9}]
+        lappend wave [list $time [blocks::amplified $target $time $settling]]
+    }
+    return $wave
+}
+
+case settle_mirror {
+    # The bench's copy of amplified() against the model's own
+    set settling {slew 10e6 tau 2e-9 tail 0.1 tail_tau 8e-9}
+    set vres [window_residue mirror.par [dict merge $settled $settling]]
+    near $vres [blocks::amplified 0.2 19.5e-9 $settling] 1e-9
+}
+
+case settle_fit_single {
+    # Single pole: the fit finds slew and tau again and predicts a
+    # quarter-scale step to 10 uV
+    set truth {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}
+    set fit [blocks::settle_fit 0.77 [model_wave 0.77 $truth]]
+    expr {[near [dict get $fit slew] 90e6 2e6] && [near [dict get $fit tau] 4.2e-9 0.05e-9]
+          && [near [blocks::amplified 0.2 19.5e-9 $fit] [blocks::amplified 0.2 19.5e-9 $truth] 1e-5]}
+}
+
+case settle_fit_tail {
+    # A 3.9 mV tail with 12 ns under a 2.5 ns main pole, which leaves
+    # 0.2 mV of a quarter-scale step at the end of the window, is kept, and
+    # that step is predicted to 10 uV
+    set truth {slew 120e6 tau 2.5e-9 tail 0.005 tail_tau 12e-9}
+    set fit [blocks::settle_fit 0.77 [model_wave 0.77 $truth]]
+    expr {[near [dict get $fit tail] 0.005 0.001] && [near [dict get $fit tail_tau] 12e-9 2e-9]
+          && [near [blocks::amplified 0.2 19.5e-9 $fit] [blocks::amplified 0.2 19.5e-9 $truth] 1e-5]}
+}
+
+refuses settle_fit_short {
+    blocks::settle_fit 0.77 [lrange [model_wave 0.77 {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}] 0 20]
+}
+
+refuses settle_fit_flat {
+    blocks::settle_fit 0.77 [lmap pair [model_wave 0.77 {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}] {list [lindex $pair 0] 0.0}]
+}
+
+refuses settle_fit_small_step {
+    blocks::settle_fit 0.02 [model_wave 0.02 {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}]
+}
+
+case settle_error_worst {
+    set rows [list [dict create vin -0.69 code 0 vres -0.3728] [dict create vin 0.45 code 5 vres 0.2073]]
+    set results [list [dict create vin -0.69 code 0 vres -0.3731] [dict create vin 0.45 code 5 vres 0.2075]]
+    near [blocks::settle_error $rows $results] 0.3e-3 1e-9
+}
+
+refuses settle_error_code {
+    blocks::settle_error [list [dict create vin 0.45 code 5 vres 0.2073]] [list [dict create vin 0.45 code 4 vres 0.2073]]
+}
+
+refuses settle_error_missing {
+    blocks::settle_error [list [dict create vin 0.45 code 5 vres 0.2073] [dict create vin -0.69 code 0 vres -0.37]] \
+        [list [dict create vin 0.45 code 5 vres 0.2073]]
+}
+
+case settle_resample {
+    # A ramp of 1 V/ns sampled at uneven points, read every 0.1 ns
+    set pairs [blocks::resample {0 0.3e-9 0.35e-9 1e-9} {0 0.3 0.35 1.0} 0.1e-9 0.9e-9 0.1e-9]
+    set ok [expr {[llength $pairs] == 9}]
+    foreach pair $pairs {
+        lassign $pair time volts
+        set ok [expr {$ok && [near $volts [expr {1e9 * $time + 0.1}] 1e-9]}]
+    }
+    set ok
+}
+
+refuses settle_resample_outside {
+    blocks::resample {0 1e-9} {0 1} 0.5e-9 1.5e-9 0.1e-9
 }
