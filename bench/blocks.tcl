@@ -229,7 +229,7 @@ proc blocks::front {parent conversions reltol} {
     set stop [format %.1f [expr {1 + 100 * $count}]]
 
     set deck [deck "model block: sampling network and core, bench-set unit bits"]
-    lappend deck ".options reltol=$reltol"
+    lappend deck ".options reltol=$reltol klu"
     lappend deck ".include [file join $root bench timing_10m.sp]"
     lappend deck {*}[drive $conversions]
     lappend deck .control "save vresp vresn vrefp vrefn ck2 vdd" "tran 0.2n ${stop}n 0 2n"
@@ -274,7 +274,7 @@ proc blocks::settle {parent steps reltol} {
     set stop [format %.1f [expr {1 + 50 * $count}]]
 
     set deck [deck "model block: core settling at 20 MS/s, bench-set unit bits"]
-    lappend deck ".options reltol=$reltol"
+    lappend deck ".options reltol=$reltol klu"
     lappend deck ".include [file join $root bench timing_20m.sp]"
     lappend deck {*}[drive $conversions]
     lappend deck .control "save vresp vresn vrefp vrefn ck2 ck2d vdd" "tran 0.1n ${stop}n 0 0.5n"
@@ -537,7 +537,7 @@ proc blocks::stage {parent inputs reltol} {
     set folder [folder $parent stage]
     set units [units]
     set deck [deck "model block: whole stage at 16 DC inputs"]
-    lappend deck ".options reltol=$reltol"
+    lappend deck ".options reltol=$reltol klu"
     set params {}
     set index 5
     foreach input $inputs {

@@ -48,7 +48,7 @@ proc calib::weights {parent first step} {
     set units [blocks::units]
     set stop [expr {1 + 100 * ($first + 16)}]
     set deck [blocks::deck "calib: test-mode weight of every MDAC unit"]
-    lappend deck ".param first=$first"
+    lappend deck ".options klu" ".param first=$first"
     lappend deck ".include [file join $root bench calib_env.sp]"
     lappend deck .control "save vresp vresn phase vdd vrefp vrefn"
     lappend deck "tran 0.5n ${stop}n 0 $step"
