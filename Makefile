@@ -15,7 +15,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAP         ?= 3
 
-.PHONY: all rtl test typ testmode model logic flow layout check crossed mismatch skew cks clean
+.PHONY: all rtl test typ testmode model logic flow layout plot check crossed mismatch skew cks clean
 
 all: rtl
 
@@ -75,6 +75,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac.tcl < /dev/null
+
+# Plot for the documents, kept out of make layout so that CI leaves the
+# committed picture alone
+plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/mdac_core.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/mdac_core.png
 
 # ----------------------------------------------------------------------
 # Sign-off

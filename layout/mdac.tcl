@@ -738,10 +738,3 @@ set lvs_ok [regexp {Final result: Circuits match uniquely\.} $report]
 puts "LVS: [expr {$lvs_ok ? "match" : "MISMATCH, see build/layout/mdac_core.lvs.log"}]"
 
 if {$drc_errors > 0 || !$lvs_ok} {exit 1}
-
-# ----------------------------------------------------------------------
-# Plot for the documents
-# ----------------------------------------------------------------------
-
-exec klayout -zz -r $root/layout/plot.py -rd gds=mdac_core.gds \
-    -rd lyp=$pdk/libs.tech/klayout/tech/sky130A.lyp -rd png=$root/doc/mdac_core.png
