@@ -1,15 +1,20 @@
 # ----------------------------------------------------------------------
 # subadc.tcl   Comparator trip points and aperture error by bisection
 # ----------------------------------------------------------------------
-# Run by signoff as a command bench, once a corner and mismatch sample. One
-# ngspice session holds the sample's mismatch, and every bisection step
+# Run by signoff as a command bench, once a corner and mismatch sample.
+# One run of the comparators beside the MDAC sampling network gives the
+# MDAC's held values and records the comparators' bias, which comes from
+# the reference diode in the core's OTA. The bisection then runs the
+# comparators alone with that bias played back, at under half the cost of
+# a step with the core.
+# One ngspice session holds the sample's mismatch, and every bisection step
 # only alters the offset sources and runs the transient again from zero,
 # so each step sees the same devices. The latches are read 20 ns after CK2
 # rises, and each step stops there. The largest time step is 2 ns, so the
 # flat parts of each conversion cost a few points.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {table bisect decision} {
+foreach part {table bisect decision playback} {
     source [file join $root measure $part.tcl]
 }
 
@@ -22,8 +27,16 @@ if {![string is integer -strict $steps] || $steps < 1 || $steps > 7} {
     exit 1
 }
 
-# Start of the ramp in conversion 2 (ts2 - lead of subadc_env.sp)
-set ramp_start 226e-9
+# Clock period and first edge of timing_10m.sp and subadc_env.sp. The
+# MDAC run warms up for one conversion, and the comparators alone need
+# none, which a run at ss showed by the same trip points.
+set period 100e-9
+set first  1e-9
+set warm   0
+
+# How far the played-back bias may stray from the recorded points (volts).
+# Every point kept is a breakpoint of every step.
+set tolerance 0.2e-3
 
 # ----------------------------------------------------------------------
 # ngspice session
@@ -82,11 +95,33 @@ proc netlist_defines {path cell} {
 }
 
 # ----------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------
+
+proc write_deck {path title warm parts} {
+    global root
+    set deck [list $title ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    lappend deck ".include [file join $root bench timing_10m.sp]" ".param warm=$warm"
+    foreach part $parts {
+        lappend deck ".include $part"
+    }
+    lappend deck .end
+    table::write_lines $path $deck
+}
+
+# ----------------------------------------------------------------------
 # One step: six held and six ramped offsets, twelve decisions
 # ----------------------------------------------------------------------
 
-proc run_step {offsets} {
-    global session held ramp_start
+# Start of the ramp (ts2 - lead of subadc_env.sp)
+proc ramp_start {warm} {
+    global period first
+    return [expr {$first + ($warm + 1) * $period + 45e-9 - 20e-9}]
+}
+
+proc offset_commands {offsets} {
+    global warm
+    set ramp_start [ramp_start $warm]
     set commands {}
     foreach held_offset [lrange $offsets 0 5] ramp_offset [lrange $offsets 6 11] index {0 1 2 3 4 5} {
         foreach side {p n} sign {1 -1} {
@@ -95,24 +130,24 @@ proc run_step {offsets} {
             lappend commands "alter @vofs${index}${side}\[pwl\] = \[ 0 $before $ramp_start $before [expr {$ramp_start + 0.1e-9}] $after \]"
         }
     }
-    lappend commands "tran 0.1n 270n 0 2n"
-    lappend commands "unlet d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 vdd_v hdc hramp"
+    return $commands
+}
+
+proc run_step {offsets} {
+    global session warm period first
+    set held_read [expr {$first + $warm * $period + 68e-9}]
+    set ramp_read [expr {$held_read + $period}]
+    set commands [offset_commands $offsets]
+    lappend commands "tran 0.1n [expr {$ramp_read + 1e-9}] 0 2n"
+    lappend commands "unlet d0 d1 d2 d3 d4 d5 r0 r1 r2 r3 r4 r5 vdd_v"
     lappend commands "meas tran vdd_v find v(vdd) at=1n"
     foreach index {0 1 2 3 4 5} {
-        lappend commands "meas tran d$index find v(o$index) at=169n"
-        lappend commands "meas tran r$index find v(o$index) at=269n"
+        lappend commands "meas tran d$index find v(o$index) at=$held_read"
+        lappend commands "meas tran r$index find v(o$index) at=$ramp_read"
     }
-    lappend commands "let plates_p = (v(bp0)+v(bp1)+v(bp2)+v(bp3)+v(bp4)+v(bp5)+v(bp6)+v(bp7))/8"
-    lappend commands "let plates_n = (v(bn0)+v(bn1)+v(bn2)+v(bn3)+v(bn4)+v(bn5)+v(bn6)+v(bn7))/8"
-    lappend commands "let across = plates_p - v(xmdac.sump) - plates_n + v(xmdac.sumn)"
-    lappend commands "meas tran hdc find across at=151n"
-    lappend commands "meas tran hramp find across at=251n"
     lappend commands "echo @@bits \$&vdd_v \$&d0 \$&d1 \$&d2 \$&d3 \$&d4 \$&d5 \$&r0 \$&r1 \$&r2 \$&r3 \$&r4 \$&r5"
-    lappend commands "echo @@held \$&hdc \$&hramp"
 
-    set lines [session_do $session $commands]
-    set levels [session_values $lines @@bits 13]
-    set held [session_values $lines @@held 2]
+    set levels [session_values [session_do $session $commands] @@bits 13]
     set half [expr {[lindex $levels 0] / 2.0}]
     set bits {}
     foreach level [lrange $levels 1 end] {
@@ -140,25 +175,38 @@ table::main {
     if {![netlist_defines $::env(SIGNOFF_NETLIST) mdac_core]} {
         table::fail "the sign-off netlist holds no mdac_core: list it in the bench's cell"
     }
-    set channel [open subadc_run.sp w]
-    puts $channel "subadc: comparator trip points by bisection"
-    puts $channel ".include $::env(SIGNOFF_HEADER)"
-    puts $channel ".include $::env(SIGNOFF_NETLIST)"
-    puts $channel ".include [file join $root bench timing_10m.sp]"
-    puts $channel ".include [file join $root bench subadc_env.sp]"
-    puts $channel ".end"
-    close $channel
+    set bench [file join $root bench]
 
+    # MDAC run at zero offsets
+    write_deck subadc_mdac_run.sp "subadc: MDAC held values and comparator bias" 1 \
+        [list [file join $bench subadc_env.sp] [file join $bench subadc_supplies.sp] [file join $bench subadc_mdac.sp]]
+    set session [session_open subadc_mdac_run.sp]
+    set commands [list "save v(vdd) v(ibias) v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(bn5) v(bn6) v(bn7) v(xmdac.sump) v(xmdac.sumn)"]
+    lappend commands "tran 0.1n 270n 0 2n"
+    lappend commands "let plates_p = (v(bp0)+v(bp1)+v(bp2)+v(bp3)+v(bp4)+v(bp5)+v(bp6)+v(bp7))/8"
+    lappend commands "let plates_n = (v(bn0)+v(bn1)+v(bn2)+v(bn3)+v(bn4)+v(bn5)+v(bn6)+v(bn7))/8"
+    lappend commands "let across = plates_p - v(xmdac.sump) - plates_n + v(xmdac.sumn)"
+    lappend commands "unlet hdc hramp"
+    lappend commands "meas tran hdc find across at=151n"
+    lappend commands "meas tran hramp find across at=251n"
+    lappend commands "echo @@held \$&hdc \$&hramp"
+    lappend commands "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
+    lappend commands "wrdata subadc_bias.txt v(ibias)"
+    lassign [session_values [session_do $session $commands] @@held 2] held_dc held_ramp
+    catch {puts $session quit; close $session}
+    table::write_lines subadc_bias.sp [playback::source subadc_bias.txt ibias $tolerance [expr {(1 - $warm) * $period}]]
+
+    # Bisection on the comparators alone
+    write_deck subadc_run.sp "subadc: comparator trip points by bisection" $warm \
+        [list [file join $bench subadc_env.sp] [file join $bench subadc_supplies.sp] [file normalize subadc_bias.sp]]
     set session [session_open subadc_run.sp]
-    session_do $session {"save v(vdd) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5) v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(bn5) v(bn6) v(bn7) v(xmdac.sump) v(xmdac.sumn)"}
-
+    session_do $session {"save v(vdd) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5)"}
     set intervals [lrepeat 12 [list -$span $span]]
     set points [bisect::trip_points run_step $intervals $steps]
     catch {puts $session quit; close $session}
 
     set xd [lrange $points 0 5]
     set xr [lrange $points 6 11]
-    lassign $held held_dc held_ramp
     set result [decision::errors $xd $xr $held_dc $held_ramp]
 
     foreach offset $xd ramped $xr aperture [dict get $result apertures] index {0 1 2 3 4 5} {
