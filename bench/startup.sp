@@ -26,7 +26,9 @@ vts2    test_sel2 0 0
 
 .control
 save vresp vresn vcm vinp vinn vdd xdut.xbsp.pwell xdut.xbsn.pwell xdut.bp0 xdut.bp7 xdut.bn0 xdut.bn7
-tran 0.5n 1.502u
+* The 1 us supply ramp needs no finer step than the conversions, so the
+* largest step is 2 ns, as in the stage bench
+tran 0.5n 1.502u 0 2n
 let t_end = 1.001u + 4 * 100n + 96.8n
 meas tran outp_v find v(vresp) at=$&t_end
 meas tran outn_v find v(vresn) at=$&t_end
