@@ -27,8 +27,9 @@ sfdr: held-sample SFDR at 4.9 MHz, 1.6 Vpp
 
 * On the drawn core 1e-3 reads 0.9 dB above 1e-4 at tt, and 3e-4 takes
 * over 12 CPU minutes. The tolerance must stay on this line, because reset
-* drops options given in the control block.
-.options reltol=1e-3
+* drops options given in the control block. KLU takes the same steps as
+* the default solver and factors the matrix in half the time.
+.options reltol=1e-3 klu
 
 * ----------------------------------------------------------------------
 * Supplies, references and clocks
