@@ -7,4 +7,8 @@ settle20: residue settling after full-scale steps at 20 MS/s
 .include ../netlist/bootstrap_switch.sp
 .include ../netlist/mdac_core.sp
 .include settle_body.sp
+
+* Four warm-up conversions left the figures of a run at ss as five did,
+* and two did not
+.param warm=4
 .end

@@ -7,14 +7,16 @@
 * during amplify, so the unit bits come from the bench as levels, chosen
 * from the input as the controller would and settled from CK2 rise.
 * Conversions 0 to 4 warm up at mid-scale, then 5, 6 and 7 take -FS, +FS
-* and -FS, so the residue steps from reset to each end of its range. The
+* and -FS, so the residue steps from reset to each end of its range. A
+* deck can set fewer warm-up conversions (warm, after the include), and
+* the figures keep the names of conversions 5 to 7. The
 * reference run keeps every edge but stretches CK2 and CK2D to 1 us high.
 * Times are found on the clock pins, so the body serves every rate.
 
 * The held samples need this tolerance, because the next-stage switch's
 * charge moves them by 0.25 mV between runs at 1e-4. It stays on an
 * .options line, since `reset` drops an `option` given in the control block.
-.options reltol=1e-5
+.options reltol=1e-5 klu
 
 .param use_ref=0 ext_ref={1u-(t2df-t2dr)} ext={use_ref*ext_ref}
 .param tstart=1n tedge=200p
@@ -23,6 +25,7 @@
 * Differential input of each conversion
 .param full=0.79
 .param a0=0 a5={-full} a6={full} a7={-full}
+.param warm=5
 
 .include core_env.sp
 
@@ -32,7 +35,7 @@
 * Each step is a 1 ns ramp from CK2D fall, ahead of the next CK1 rise, so
 * both runs track it for the same time.
 
-.param tm5={tstart+5*(per+ext)-1n} tm6={tstart+6*(per+ext)-1n} tm7={tstart+7*(per+ext)-1n}
+.param tm5={tstart+warm*(per+ext)-1n} tm6={tm5+per+ext} tm7={tm6+per+ext}
 vsrcp   srcp    0       pwl(0 {vcm_v+a0/2}
 + {tm5-1n} {vcm_v+a0/2} {tm5} {vcm_v+a5/2}
 + {tm6-1n} {vcm_v+a5/2} {tm6} {vcm_v+a6/2}
@@ -57,7 +60,7 @@ vlevel  level   0       pwl(0 {high*(a0>th)}
 rdrive  level   d       2k
 .ends settle_unit
 
-.param td5={tstart+5*(per+ext)+t2r-tedge/2} td6={tstart+6*(per+ext)+t2r-tedge/2} td7={tstart+7*(per+ext)+t2r-tedge/2}
+.param td5={tstart+warm*(per+ext)+t2r-tedge/2} td6={td5+per+ext} td7={td6+per+ext}
 .param th1=-0.5 th2=-0.3 th3=-0.1 th4=0.1 th5=0.3 th6=0.5
 
 xunit0  d0 settle_unit th=1     high={vdd} tedge={tedge} td5={td5} td6={td6} td7={td7} a0={a0} a5={a5} a6={a6} a7={a7}
@@ -69,9 +72,11 @@ xunit5  d5 settle_unit th={th5} high={vdd} tedge={tedge} td5={td5} td6={td6} td7
 xunit6  d6 settle_unit th={th6} high={vdd} tedge={tedge} td5={td5} td6={td6} td7={td7} a0={a0} a5={a5} a6={a6} a7={a7}
 xunit7  d7 settle_unit th=-1    high={vdd} tedge={tedge} td5={td5} td6={td6} td7={td7} a0={a0} a5={a5} a6={a6} a7={a7}
 
-* Stop time, read from the operating point
-vstop   stop    0       {tstart+8*(per+ext)+2n}
+* Stop time and warm-up count, read from the operating point
+vstop   stop    0       {tstart+(warm+3)*(per+ext)+2n}
 rstop   stop    0       1k
+vwarm   warm    0       {warm}
+rwarm   warm    0       1k
 
 * ----------------------------------------------------------------------
 * Normal run, then the reference run
@@ -96,16 +101,18 @@ while run lt 2
         alterparam use_ref=1
         reset
     end
-    save vresp vresn holdp holdn ck2 vdd stop
+    save vresp vresn holdp holdn ck2 vdd stop warm
     op
     let t_stop = v(stop)
+    let warm_v = v(warm)
+    set first = "$&warm_v"
     tran 0.2n $&t_stop 0 2n
     wrdata settle_wave$&run v(vresp)-v(vresn) v(holdp)-v(holdn) v(ck2)
     unlet vdd_v
     meas tran vdd_v find v(vdd) at=0.9n
     let half = vdd_v / 2
-    let k = 5
-    while k lt 8
+    let k = $first
+    while k lt $first + 3
         let n = k + 1
         unlet t_fall ep en lp ln hp hn
         meas tran t_fall when v(ck2) = $&half fall=$&n
@@ -122,7 +129,7 @@ while run lt 2
         let out_late = lp - ln
         let out_held = hp - hn
         let kick = max(kick, abs(out_held - out_late))
-        let i = k - 5
+        let i = k - $first
         if run = 0
             let held[i] = out_held
             let normal[i] = out_held
