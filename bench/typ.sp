@@ -21,6 +21,7 @@ typ: whole stage, 64 conversions of a 1.6 Vpp sine at 10 MS/s
 .include ../netlist/subadc.sp
 .include ../netlist/rumdac_stage.sp
 .include stage_env.sp
+.options klu
 
 * Input, 0.8 V peak differential
 vsrcp   srcp 0 sin({vcm_v} 0.4 {fin} {tstart} 0 17)
