@@ -20,4 +20,5 @@ stage: whole stage, 16 conversions across full scale
 .param a13=0.05 a14=0.101 a15=0.18 a16=0.25 a17=0.42 a18=0.55 a19=0.70 a20=0.79
 
 .include stage_body.sp
+.options klu
 .end
