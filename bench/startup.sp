@@ -14,6 +14,7 @@ startup: stage from a 1 us supply ramp
 .include ../netlist/subadc.sp
 .include ../netlist/rumdac_stage.sp
 .include stage_env.sp
+.options klu
 
 vsrcp   srcp 0 pwl(0 0 1u {vcm_v+0.2})
 vsrcn   srcn 0 pwl(0 0 1u {vcm_v-0.2})
