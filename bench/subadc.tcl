@@ -28,8 +28,9 @@ if {![string is integer -strict $steps] || $steps < 1 || $steps > 7} {
 }
 
 # Clock period and first edge of timing_10m.sp and subadc_env.sp. The
-# MDAC run warms up for one conversion, and the comparators alone need
-# none, which a run at ss showed by the same trip points.
+# MDAC run warms up for one conversion. The comparators alone need none:
+# without it, a run at ss moved no trip point by more than the 1 mV of
+# the bisection.
 set period 100e-9
 set first  1e-9
 set warm   0

@@ -15,6 +15,7 @@
 .param slope=24.63e6 lead=20n tail=5n
 .param ts2={tstart+(warm+1)*per+t1f}
 .param th0=-0.5 th1=-0.3 th2=-0.1 th3=0.1 th4=0.3 th5=0.5
+.options klu
 
 vdd     vdd 0 pwl(0 0 {tramp} {vdd})
 
