@@ -14,6 +14,7 @@ power: supply power at 10 MS/s, references excluded
 .include ../netlist/subadc.sp
 .include ../netlist/rumdac_stage.sp
 .include stage_env.sp
+.options klu
 
 vsrcp   srcp 0 sin({vcm_v} 0.4 {fin} {tstart} 0 17)
 vsrcn   srcn 0 sin({vcm_v} -0.4 {fin} {tstart} 0 17)
