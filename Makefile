@@ -34,9 +34,12 @@ build/rtl/controller.sp: rtl/controller.sv rtl/synth.tcl rtl/spice_netlist.tcl
 # Tests and benches
 # ----------------------------------------------------------------------
 
+# Two runs at once in one tree would share build/tests, where one deletes
+# the model binary and output tables that the other is reading, so each run
+# holds a lock on it
 test:
-	tclsh tests/run.tcl
-	tclsh tests/plant_mim.tcl
+	@mkdir -p build
+	flock build/tests.lock sh -c 'tclsh tests/run.tcl && tclsh tests/plant_mim.tcl'
 
 typ: rtl
 	signoff sim signoff/rumdac.toml typ --corner tt
