@@ -15,7 +15,7 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 CONFIGS     := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CAP         ?= 3
 
-.PHONY: all rtl test typ testmode model logic flow layout check crossed mismatch skew cks calplant clean
+.PHONY: all rtl test typ testmode model logic flow layout plot check crossed mismatch skew cks calplant clean
 
 all: rtl
 
@@ -34,9 +34,12 @@ build/rtl/controller.sp: rtl/controller.sv rtl/synth.tcl rtl/spice_netlist.tcl
 # Tests and benches
 # ----------------------------------------------------------------------
 
+# Two runs at once in one tree would share build/tests, where one deletes
+# the model binary and output tables that the other is reading, so each run
+# holds a lock on it
 test:
-	tclsh tests/run.tcl
-	tclsh tests/plant_mim.tcl
+	@mkdir -p build
+	flock build/tests.lock sh -c 'tclsh tests/run.tcl && tclsh tests/plant_mim.tcl'
 
 typ: rtl
 	signoff sim signoff/rumdac.toml typ --corner tt
@@ -75,6 +78,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 layout:
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/mdac.tcl < /dev/null
+
+# Plot for the documents, kept out of make layout so that CI leaves the
+# committed picture alone
+plot: layout
+	klayout -zz -r layout/plot.py -rd gds=build/layout/mdac_core.gds \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/mdac_core.png
 
 # ----------------------------------------------------------------------
 # Sign-off
