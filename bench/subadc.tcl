@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------
 # Run by signoff as a command bench, once a corner and mismatch sample.
 # One run of the comparators beside the MDAC sampling network gives the
-# MDAC's held values and records the comparators' bias, which comes from
-# the reference diode in the core's OTA. The bisection then runs the
-# comparators alone with that bias played back, at under half the cost of
-# a step with the core.
+# MDAC's held values. The bisection then runs the comparators and ladder
+# alone, biased by a copy of the OTA's reference diode, at under half the
+# cost of a step with the core.
 # One ngspice session holds the sample's mismatch, and every bisection step
 # only alters the offset sources and runs the transient again from zero,
 # so each step sees the same devices. The latches are read 20 ns after CK2
@@ -14,7 +13,7 @@
 # flat parts of each conversion cost a few points.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-foreach part {table bisect decision playback} {
+foreach part {table bisect decision} {
     source [file join $root measure $part.tcl]
 }
 
@@ -34,10 +33,6 @@ if {![string is integer -strict $steps] || $steps < 1 || $steps > 7} {
 set period 100e-9
 set first  1e-9
 set warm   0
-
-# How far the played-back bias may stray from the recorded points (volts).
-# Every point kept is a breakpoint of every step.
-set tolerance 0.2e-3
 
 # ----------------------------------------------------------------------
 # ngspice session
@@ -182,7 +177,7 @@ table::main {
     write_deck subadc_mdac_run.sp "subadc: MDAC held values and comparator bias" 1 \
         [list [file join $bench subadc_env.sp] [file join $bench subadc_supplies.sp] [file join $bench subadc_mdac.sp]]
     set session [session_open subadc_mdac_run.sp]
-    set commands [list "save v(vdd) v(ibias) v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(bn5) v(bn6) v(bn7) v(xmdac.sump) v(xmdac.sumn)"]
+    set commands [list "save v(vdd) v(bp0) v(bp1) v(bp2) v(bp3) v(bp4) v(bp5) v(bp6) v(bp7) v(bn0) v(bn1) v(bn2) v(bn3) v(bn4) v(bn5) v(bn6) v(bn7) v(xmdac.sump) v(xmdac.sumn)"]
     lappend commands "tran 0.1n 270n 0 2n"
     lappend commands "let plates_p = (v(bp0)+v(bp1)+v(bp2)+v(bp3)+v(bp4)+v(bp5)+v(bp6)+v(bp7))/8"
     lappend commands "let plates_n = (v(bn0)+v(bn1)+v(bn2)+v(bn3)+v(bn4)+v(bn5)+v(bn6)+v(bn7))/8"
@@ -191,15 +186,12 @@ table::main {
     lappend commands "meas tran hdc find across at=151n"
     lappend commands "meas tran hramp find across at=251n"
     lappend commands "echo @@held \$&hdc \$&hramp"
-    lappend commands "set wr_singlescale" "set wr_vecnames" "set numdgt=12"
-    lappend commands "wrdata subadc_bias.txt v(ibias)"
     lassign [session_values [session_do $session $commands] @@held 2] held_dc held_ramp
     catch {puts $session quit; close $session}
-    table::write_lines subadc_bias.sp [playback::source subadc_bias.txt ibias $tolerance [expr {(1 - $warm) * $period}]]
 
     # Bisection on the comparators alone
     write_deck subadc_run.sp "subadc: comparator trip points by bisection" $warm \
-        [list [file join $bench subadc_env.sp] [file join $bench subadc_supplies.sp] [file normalize subadc_bias.sp]]
+        [list [file join $bench subadc_env.sp] [file join $bench subadc_supplies.sp] [file join $bench subadc_bias.sp]]
     set session [session_open subadc_run.sp]
     session_do $session {"save v(vdd) v(o0) v(o1) v(o2) v(o3) v(o4) v(o5)"}
     set intervals [lrepeat 12 [list -$span $span]]

@@ -7,8 +7,8 @@
 * through its threshold plus xrK at the 4.9 MHz full-scale slope, crossing
 * at the CK1 fall. The script alters the offset sources vofsKp and vofsKn
 * between runs (xdK/2 until the ramp starts, xrK/2 after). References and
-* clocks come from subadc_supplies.sp, and the bias from the MDAC or a
-* playback.
+* clocks come from subadc_supplies.sp, and the bias from the MDAC or from
+* subadc_bias.sp.
 
 .param tstart=1n tedge=200p tramp=0.5n
 .param vcm_v={vdd/2} vref_v=0.4 vcmi_v=1.1
