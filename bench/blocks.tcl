@@ -448,12 +448,18 @@ proc blocks::settling_of {point} {
     return $settling
 }
 
+# A tail may leave at most a tenth of the model's 1 mV agreement row on a
+# full-scale residue at the end of the 10 MS/s amplify window (45.5 ns),
+# because the settle bench finds the drawn core within 0.15 mV of its
+# settled residue there at every corner. A slower tail fitted at 20 MS/s
+# left 0.9 mV at ss and put the 10 MS/s comparison over its limit.
 proc blocks::point_cost {target wave point} {
     set settling [settling_of $point]
     if {[llength $point] > 2} {
         set tail [dict get $settling tail]
-        if {$tail < 0.0 || $tail > 0.2 || [dict get $settling tail_tau] < 2.0 * [dict get $settling tau]
-            || [dict get $settling tail_tau] > 100e-9} {
+        set tail_tau [dict get $settling tail_tau]
+        if {$tail < 0.0 || $tail > 0.2 || $tail_tau < 2.0 * [dict get $settling tau] || $tail_tau > 100e-9
+            || $tail * 0.8 * exp(-45.5e-9 / $tail_tau) > 0.1e-3} {
             return 1e30
         }
     }

@@ -208,15 +208,48 @@ built, on the extracted core at tt unless a corner is named.
   to 0.34 LSB). The model's back end reads the OTA's outputs, so the
   calibration reads the weights there too, 0.2 ns before CK2 falls.
 * The calibrated output then stopped short of codes 0 and 1023, because the
-  weights carry the stage's gain error, and the INL measure refused the
-  ramp. Rescaling the digital output to full scale moved transitions by up
-  to half an LSB through the 9-bit back end's resolution (0.46 LSB against
-  0.24 LSB on the same weights at ss). The output is left unscaled, and
-  the INL is taken between the lowest and highest codes reached, at most
-  8 codes from each end.
+  weights carry the stage's gain error. Rescaling the digital output to
+  full scale cost 0.2 LSB (0.46 LSB against 0.24 LSB on the same weights at
+  ss), so the output is left unscaled. The INL is taken over the codes
+  reached, and the codes lost at each end are a row of their own
+  (``calibrated_end_codes_lost``, at most 8). With every unit 6 % small the
+  model reaches codes 23 to 1000, so that row fails, as
+  ``tests/test_calibration.tcl`` requires.
+* The calibrated INL stayed above the uncalibrated one at ss (0.363, 0.443
+  and 0.422 LSB against 0.282, 0.267 and 0.414 LSB on the three samples).
+  The calib bench now builds its model as the model bench does (feedback
+  factor, offset and input errors from ``blocks::front`` on the same sample)
+  and logs each unit's measured weight beside the model's own test-mode
+  weight (``calib_weights.dat``). They agree within 0.016 %, and within
+  0.024 to 0.059 % with the earlier model, so the weights were never the
+  cause. Decoded with the model's own weights, which are exact for it, the
+  ramp reads the same INL to the last digit on every sample. The cause is
+  the 9-bit back end, whose step is half a 10-bit LSB: fractional weights
+  put each sub-ADC segment at its own offset on that grid, while equal
+  nominal weights keep every segment on it. Scaling the weights by 1 +-
+  0.0001 or 0.0002 moved the calibrated INL between 0.31 and 0.52 LSB. One
+  run with a scratch copy of the back end quantised at Vref/512 (not kept,
+  since the specification names a 9-bit back end) gave 0.138, 0.206 and
+  0.203 LSB calibrated on the same samples, below the uncalibrated figures.
+  The drawn units match within about 0.1 %, so their own error is below
+  that grid. With a unit planted 1 % large the calibration wins clearly:
+  0.165 against 0.736 LSB in the model (``tests/test_calibration.tcl``), and
+  0.252 against 0.697 LSB on the extracted core at ss (``make calplant``).
 * ``load()`` of the stage model wrote every named parameter into ``cf_p``,
   because Icarus 13 compares strings wrongly in a ``case`` statement. Names
   are now compared with ``==``, and an index must be one digit.
+* The model's settling was taken from the ota bench on the schematic
+  network (3.38 ns at ss) with a slew rate into an assumed load, while the
+  drawn core settles with 4.1 to 4.9 ns at ss and ss_cold and slews at half
+  that rate. At 20 MS/s the model's step error was 2.4 mV at ss against the
+  transistors' 10.8 mV. The model bench now runs the drawn core's settling
+  circuit at 20 MS/s with the sub-ADC beside it (``blocks::settle``), fits a
+  slew rate, a time constant and, where it halves the fit error, a second
+  time constant on the full-scale step, and judges the model on two smaller
+  steps that the fit does not see. Without the sub-ADC the residues at tt
+  moved by 0.85 to 0.92 mV, so it stays in. The fit is met at tt and ff
+  (0.245 and 0.188 mV) and missed at ss and ss_cold (section 3).
+
 
 2. Bench and Tool Failures
 ==========================

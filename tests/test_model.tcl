@@ -224,6 +224,17 @@ case settle_fit_tail {
           && [near [blocks::amplified 0.2 19.5e-9 $fit] [blocks::amplified 0.2 19.5e-9 $truth] 1e-5]}
 }
 
+case settle_fit_tail_bound {
+    # A 5 % tail with 12 ns would leave 0.9 mV of a full-scale residue at
+    # the 10 MS/s window, so no such point is taken and the fit keeps one
+    # pole
+    set truth {slew 120e6 tau 2.5e-9 tail 0.05 tail_tau 12e-9}
+    set point [list [expr {log(120e6)}] [expr {log(2.5e-9)}] 0.05 [expr {log(12e-9)}]]
+    set fit [blocks::settle_fit 0.77 [model_wave 0.77 $truth]]
+    expr {[blocks::point_cost 0.77 [model_wave 0.77 $truth] $point] == 1e30
+          && [dict get $fit tail] * 0.8 * exp(-45.5e-9 / [dict get $fit tail_tau]) <= 0.1e-3}
+}
+
 refuses settle_fit_short {
     blocks::settle_fit 0.77 [lrange [model_wave 0.77 {slew 90e6 tau 4.2e-9 tail 0.0 tail_tau 4.2e-9}] 0 20]
 }
