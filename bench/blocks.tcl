@@ -725,7 +725,7 @@ proc blocks::weights {parent {environment weights_env.sp} {path xdut.xmdac}} {
     set deck [deck "weights: test-mode weight of every MDAC unit"]
     lappend deck ".include [file join $root bench $environment]"
     lappend deck .control "save holdp holdn vresp vresn phase vdd vrefp vrefn"
-    lappend deck "tran 0.5n 2.302u 0 2n" "meas tran vdd_v find v(vdd) at=1n" "let half = vdd_v / 2"
+    lappend deck "tran 0.5n 2.302u" "meas tran vdd_v find v(vdd) at=1n" "let half = vdd_v / 2"
     lappend deck "meas tran vrefp_v find v(vrefp) at=2297.8n" "meas tran vrefn_v find v(vrefn) at=2297.8n"
     lappend deck "let vref = vrefp_v - vrefn_v"
     lappend deck "let cfp = [mim::expression $units fp $path]" "let cfn = [mim::expression $units fn $path]"
