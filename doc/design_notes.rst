@@ -112,10 +112,12 @@ that showed them.
   now, and the stage reads 3.1 mV there.
 * With the extracted core the output common mode five conversions after
   power-up reads 19.9 mV at ss against 0.4 mV on the schematic, within the
-  20 mV row by 0.07 mV. The CMFB control node carries 71.5 fF of wiring
-  beside its 10 fF sensing capacitors, so each period removes less of the
-  common-mode error than on the schematic. Not mended yet: a shorter
-  control-node route or a larger switched capacitor would restore the margin.
+  20 mV row by 0.07 mV. Longer runs show that the fifth phase catches the
+  common mode in its swing: it settles at -24.0 mV at ss from the ninth
+  phase on, and at 22.2, 17.2 and 12.4 mV at tt, ff and ss_cold. The
+  recovery rate is about 0.24 a period, as designed, so the control node's
+  71.5 fF of wiring does not slow it, as this note first said. The settled
+  error is not mended yet (design review G9).
 
 1.5 Next-stage sampler of the benches
 -------------------------------------
@@ -379,17 +381,55 @@ cut. The CI run of this release is named in the README.
        3. Unscaled output, INL between the codes reached: 0.33, 0.51 and
           0.42 LSB over the three samples at ss (``signoff sim``). The
           uncalibrated INL is already 0.28 to 0.34 LSB, because the drawn
-          units match closely, and the calibrated figure is held up by the
-          9-bit back end, whose step is half a 10-bit LSB. Met.
+          units match closely. Met.
+       4. Model built as the model bench builds it, measured weights logged
+          beside the model's: 0.363, 0.443 and 0.422 LSB calibrated against
+          0.282, 0.267 and 0.414 LSB, the weights within 0.016 % of the
+          model's, and the model's exact weights giving the same INL. The
+          9-bit back end's half-LSB step sets the calibrated figure (section
+          1.7). Met, calibrated not below uncalibrated at this mismatch.
    * - startup, at ss
-     - 19.93 mV at ss, met by 0.07 mV
-     - 1. The CI run of this release on the extracted core: 19.93 mV at ss
-          against 0.43 mV on the schematic core at ss. The CMFB control node's
-          71.5 fF of wiring slows the common-mode recovery after power-up
-          (section 1.4). No change was tried yet.
+     - 19.92 mV at ss, met by 0.08 mV
+     - 1. The CI run of the release with the drawn core: 19.93 mV at ss
+          against 0.43 mV on the schematic core at ss. The row reads the
+          common mode while it still swings (+704, +252, +46, -7 and
+          -19.9 mV over the first five phases), and it settles at -24.0 mV
+          from the ninth phase on. The recovery rate is as designed, so the
+          earlier reading of section 1.4, that the control node's wiring
+          slows it, does not hold. The settled error is open (design review
+          G9). No change was tried yet.
    * - startup, crossed corner ff_hot_lv
      - 21.2 mV (limit 20 mV), open
      - 1. ``make crossed`` on the extracted core of this release: 21.2 mV at
           ff, 1.7 V, 105 C with the passives low, and 19.3 mV at ss with the
-          passives low. Same cause as the startup margin at ss. The row is
-          listed in ``signoff/pending`` under the crossed configuration.
+          passives low. Same settled error as the startup margin at ss. The
+          row is listed in ``signoff/pending`` under the crossed
+          configuration.
+   * - model_settling_agreement
+     - missed at ss and ss_cold, open
+     - 1. Slew rate and time constant fitted on the full-scale step at
+          20 MS/s, a second time constant where it halves the fit error:
+          0.245 mV at tt, 1.97 mV at ss, 2.91 mV at ss_cold and 0.188 mV at
+          ff on the half- and quarter-scale steps (model bench).
+       2. Five weightings of the fit, an added start delay, a purely linear
+          model, one fit on all three steps, and fits on the half or the
+          quarter step alone, at tt, ss and ss_cold. None came near 0.3 mV at
+          ss or ss_cold, and a fit on one smaller step missed the full-scale
+          step by 5 to 229 mV. The core settles its full-scale step with a
+          smaller relative error than the smaller steps (ss 1.42, 1.58 and
+          1.57 %, ss_cold 0.64, 1.38 and 1.30 % of the step for full, half
+          and quarter scale), which no slew-limited form reproduces.
+       3. The second time constant bounded so that it leaves under 0.1 mV
+          at the 10 MS/s window, because the tail fitted at ss (3.6 % with
+          12.3 ns) put the 10 MS/s agreement at 1.05 mV: the fit at ss keeps
+          one pole, 3.33 mV on the held-out steps (the CI run in the README
+          gives every corner). The steps differ in their code as well as in
+          size, so a settling term that follows the DAC code is the next
+          candidate.
+   * - sndr_20msps (stretch)
+     - missed at ss and ss_cold (CI run in the README)
+     - 1. With the model's settling from the ota bench: 58.9 dB at ss.
+       2. With settling fitted on the drawn core: 54.9 dB at ss and
+          57.7 dB at ss_cold. The model settles the smaller steps faster
+          than the core at ss and ss_cold, so these figures are likely
+          high. A stretch row gates nothing.

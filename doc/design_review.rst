@@ -276,6 +276,52 @@ redrawn core.
      - Severity
      - Fix
      - Covered by
+   * - G1
+     - The calibration row could not fail: the uncalibrated INL was already
+       0.28 to 0.34 LSB, and decoding with every weight the mean (0.37 LSB)
+       or with the weights on the wrong units (0.60 LSB) passed the 1 LSB
+       row. The calibrated INL (0.33 to 0.51 LSB) was worse than the
+       uncalibrated one.
+     - Serious
+     - The calib bench builds its model as the model bench does and logs
+       each unit's measured weight beside the model's own. They agree within
+       0.016 %, and the model's exact weights give the same INL, so the
+       weights are right. The calibrated INL stays at or above the
+       uncalibrated one because the 9-bit back end steps in half a 10-bit
+       LSB and the drawn units match within about 0.1 %; a scratch back end
+       at Vref/512 gave 0.14 to 0.21 LSB calibrated against 0.27 to
+       0.41 LSB (``doc/design_notes.rst``, section 1.7).
+     - ``tests/test_calibration.tcl`` (model only): one unit planted 1 %
+       large gives 0.165 LSB calibrated against 0.736 LSB, and the same
+       weights one unit over give 1.125 LSB. ``make calplant`` on the
+       extracted core at ss: 0.252 LSB calibrated against 0.697 LSB, the
+       planted unit's weight 0.932 % above the others.
+   * - G2
+     - The INL measure let 64 codes go at each end, so with every unit 6 %
+       small the calibrated INL read 0.08 LSB.
+     - Serious
+     - The INL is taken over the codes reached, and ``calib.missing_codes``
+       (at most 0) and ``calib.end_codes_lost`` (at most 8) are rows of
+       their own.
+     - ``tests/test_calibration.tcl`` and ``tests/test_inl.tcl``: every unit
+       6 % small reaches codes 23 to 1000, 23 codes lost, which fails the
+       end-loss row, and the measure's own limit of 8 refuses the ramp.
+   * - G3
+     - The model's 20 MS/s SNDR rested on schematic settling: its time
+       constant came from the ota bench and its slew rate from an assumed
+       load, so its 20 MS/s step error was 2.4 mV at ss against the
+       transistors' 10.8 mV.
+     - Serious
+     - The model bench runs the drawn core's settling circuit at 20 MS/s,
+       fits slew rate and time constants on the full-scale step, and judges
+       the model on a half- and a quarter-scale step with the own row
+       ``model_settling_agreement`` (0.3 mV). A second time constant is kept
+       only where it halves the fit error and leaves under 0.1 mV at the
+       10 MS/s window.
+     - ``model`` at every corner. The row is met at tt and ff and missed at
+       ss and ss_cold, and stands in ``signoff/pending`` with its attempts
+       (``doc/design_notes.rst``, section 3). ``tests/test_model.tcl``
+       recovers known slew, time constants and tails.
    * - G4
      - The model's agreement rests on a fitted table of seven sampled-input
        errors, one a code. Zeroed, the model misses by 0.825 mV at tt, and
@@ -285,6 +331,46 @@ redrawn core.
        table is to be replaced by named physical terms (input sampling
        gain, comparator kick).
      - Open.
+   * - G5
+     - The DAC setup margin row could not fail: a unit bit that settled after
+       CK2D had no crossing in the measured window and dropped out of
+       ``d_margin_ns``.
+     - Serious
+     - The stage bench writes every unit bit's last crossing between CK2
+       rise and CK2 fall with its levels at CK2D and at the end of amplify,
+       and ``measure/dac_margin.tcl`` counts a crossing after CK2D as a
+       negative margin and fails where no bit moves or a level changes with
+       no crossing found.
+     - ``tests/test_dac_margin.tcl``, whose late bit reads -0.8 ns, and
+       ``stage`` at every corner.
+   * - G6
+     - The datasheet generator re-judged sign-off: it recomputed limits,
+       margins and met or missed, audited the sign-off table and relabelled
+       the source.
+     - Serious
+     - ``doc/datasheet.tcl`` pastes the sign-off tool's ``spec/table.md`` and
+       ``spec/values.csv`` as they are and keeps its label. The datasheet
+       says in prose which blocks are extracted.
+     - ``tests/test_datasheet.tcl``.
+   * - G7
+     - CI took 331 CPU minutes and would not finish within 120 minutes on 2
+       cores, and ``make test`` failed in 1 of 8 fresh clones.
+     - Serious
+     - KLU in every transient deck that runs no ``.noise``, fewer warm-up
+       conversions where a run showed the figure unchanged, the sub-ADC
+       bisection on the comparators with the core run once a sample, the
+       model's settling from its own block run in place of the ota bench's.
+       Two test runs in one tree shared ``build/tests/model``, so ``make
+       test`` now holds a lock on it.
+     - The README's run-time table from the CI run. ``make test`` passed in
+       10 of 10 fresh clones.
+   * - G8
+     - The README and the datasheet quoted runs of earlier commits, and a
+       document said that later commits changed no bench when they did.
+     - Moderate
+     - Every figure names the clean-clone CI run of the last commit that
+       changed more than documents.
+     - README section 5.
    * - G9
      - The startup row reads the output common mode while it still swings.
        On the extracted core at ss it goes +704, +252, +46, -7, -19.9 (the
