@@ -2,7 +2,7 @@ stage: whole stage, 16 conversions across full scale
 * ----------------------------------------------------------------------
 * stage.sp   Residue, switch junctions and DAC timing across full scale
 * ----------------------------------------------------------------------
-* Sixteen DC inputs after two warm-up conversions at mid-scale. The input
+* Sixteen DC inputs after five warm-up conversions at mid-scale. The input
 * moves 60 ns into the amplify phase before each conversion. 0.101 V lies
 * 1 mV above a threshold, so the slowest decision reaches the DAC there.
 * Vin is the source voltage, ahead of the 50 ohm, at the MDAC's buffered

@@ -2,9 +2,7 @@
 * stage_body.sp   Whole stage at sixteen DC inputs
 * ----------------------------------------------------------------------
 * The including deck supplies mdac_core (schematic or extracted) and the
-* inputs a5 to a20, differential volts of conversions 2 to 17. Two warm-up
-* conversions left the residues as five did, in a run at ss, so the input
-* times are those of five shifted back by three conversions.
+* inputs a5 to a20, differential volts of conversions 5 to 20.
 
 .include timing_10m.sp
 .param ext=0 tstart=1n tramp=0.5n
@@ -13,41 +11,41 @@
 .include ../netlist/rumdac_stage.sp
 .include stage_env.sp
 
-.param tmove=60n tshift={tstart-3*per}
+.param tmove=60n
 vsrcp   srcp 0 pwl(0 {vcm_v}
-+ {tshift+4*per+tmove} {vcm_v} {tshift+4*per+tmove+1n} {vcm_v+a5/2}
-+ {tshift+5*per+tmove} {vcm_v+a5/2} {tshift+5*per+tmove+1n} {vcm_v+a6/2}
-+ {tshift+6*per+tmove} {vcm_v+a6/2} {tshift+6*per+tmove+1n} {vcm_v+a7/2}
-+ {tshift+7*per+tmove} {vcm_v+a7/2} {tshift+7*per+tmove+1n} {vcm_v+a8/2}
-+ {tshift+8*per+tmove} {vcm_v+a8/2} {tshift+8*per+tmove+1n} {vcm_v+a9/2}
-+ {tshift+9*per+tmove} {vcm_v+a9/2} {tshift+9*per+tmove+1n} {vcm_v+a10/2}
-+ {tshift+10*per+tmove} {vcm_v+a10/2} {tshift+10*per+tmove+1n} {vcm_v+a11/2}
-+ {tshift+11*per+tmove} {vcm_v+a11/2} {tshift+11*per+tmove+1n} {vcm_v+a12/2}
-+ {tshift+12*per+tmove} {vcm_v+a12/2} {tshift+12*per+tmove+1n} {vcm_v+a13/2}
-+ {tshift+13*per+tmove} {vcm_v+a13/2} {tshift+13*per+tmove+1n} {vcm_v+a14/2}
-+ {tshift+14*per+tmove} {vcm_v+a14/2} {tshift+14*per+tmove+1n} {vcm_v+a15/2}
-+ {tshift+15*per+tmove} {vcm_v+a15/2} {tshift+15*per+tmove+1n} {vcm_v+a16/2}
-+ {tshift+16*per+tmove} {vcm_v+a16/2} {tshift+16*per+tmove+1n} {vcm_v+a17/2}
-+ {tshift+17*per+tmove} {vcm_v+a17/2} {tshift+17*per+tmove+1n} {vcm_v+a18/2}
-+ {tshift+18*per+tmove} {vcm_v+a18/2} {tshift+18*per+tmove+1n} {vcm_v+a19/2}
-+ {tshift+19*per+tmove} {vcm_v+a19/2} {tshift+19*per+tmove+1n} {vcm_v+a20/2})
++ {tstart+4*per+tmove} {vcm_v} {tstart+4*per+tmove+1n} {vcm_v+a5/2}
++ {tstart+5*per+tmove} {vcm_v+a5/2} {tstart+5*per+tmove+1n} {vcm_v+a6/2}
++ {tstart+6*per+tmove} {vcm_v+a6/2} {tstart+6*per+tmove+1n} {vcm_v+a7/2}
++ {tstart+7*per+tmove} {vcm_v+a7/2} {tstart+7*per+tmove+1n} {vcm_v+a8/2}
++ {tstart+8*per+tmove} {vcm_v+a8/2} {tstart+8*per+tmove+1n} {vcm_v+a9/2}
++ {tstart+9*per+tmove} {vcm_v+a9/2} {tstart+9*per+tmove+1n} {vcm_v+a10/2}
++ {tstart+10*per+tmove} {vcm_v+a10/2} {tstart+10*per+tmove+1n} {vcm_v+a11/2}
++ {tstart+11*per+tmove} {vcm_v+a11/2} {tstart+11*per+tmove+1n} {vcm_v+a12/2}
++ {tstart+12*per+tmove} {vcm_v+a12/2} {tstart+12*per+tmove+1n} {vcm_v+a13/2}
++ {tstart+13*per+tmove} {vcm_v+a13/2} {tstart+13*per+tmove+1n} {vcm_v+a14/2}
++ {tstart+14*per+tmove} {vcm_v+a14/2} {tstart+14*per+tmove+1n} {vcm_v+a15/2}
++ {tstart+15*per+tmove} {vcm_v+a15/2} {tstart+15*per+tmove+1n} {vcm_v+a16/2}
++ {tstart+16*per+tmove} {vcm_v+a16/2} {tstart+16*per+tmove+1n} {vcm_v+a17/2}
++ {tstart+17*per+tmove} {vcm_v+a17/2} {tstart+17*per+tmove+1n} {vcm_v+a18/2}
++ {tstart+18*per+tmove} {vcm_v+a18/2} {tstart+18*per+tmove+1n} {vcm_v+a19/2}
++ {tstart+19*per+tmove} {vcm_v+a19/2} {tstart+19*per+tmove+1n} {vcm_v+a20/2})
 vsrcn   srcn 0 pwl(0 {vcm_v}
-+ {tshift+4*per+tmove} {vcm_v} {tshift+4*per+tmove+1n} {vcm_v-a5/2}
-+ {tshift+5*per+tmove} {vcm_v-a5/2} {tshift+5*per+tmove+1n} {vcm_v-a6/2}
-+ {tshift+6*per+tmove} {vcm_v-a6/2} {tshift+6*per+tmove+1n} {vcm_v-a7/2}
-+ {tshift+7*per+tmove} {vcm_v-a7/2} {tshift+7*per+tmove+1n} {vcm_v-a8/2}
-+ {tshift+8*per+tmove} {vcm_v-a8/2} {tshift+8*per+tmove+1n} {vcm_v-a9/2}
-+ {tshift+9*per+tmove} {vcm_v-a9/2} {tshift+9*per+tmove+1n} {vcm_v-a10/2}
-+ {tshift+10*per+tmove} {vcm_v-a10/2} {tshift+10*per+tmove+1n} {vcm_v-a11/2}
-+ {tshift+11*per+tmove} {vcm_v-a11/2} {tshift+11*per+tmove+1n} {vcm_v-a12/2}
-+ {tshift+12*per+tmove} {vcm_v-a12/2} {tshift+12*per+tmove+1n} {vcm_v-a13/2}
-+ {tshift+13*per+tmove} {vcm_v-a13/2} {tshift+13*per+tmove+1n} {vcm_v-a14/2}
-+ {tshift+14*per+tmove} {vcm_v-a14/2} {tshift+14*per+tmove+1n} {vcm_v-a15/2}
-+ {tshift+15*per+tmove} {vcm_v-a15/2} {tshift+15*per+tmove+1n} {vcm_v-a16/2}
-+ {tshift+16*per+tmove} {vcm_v-a16/2} {tshift+16*per+tmove+1n} {vcm_v-a17/2}
-+ {tshift+17*per+tmove} {vcm_v-a17/2} {tshift+17*per+tmove+1n} {vcm_v-a18/2}
-+ {tshift+18*per+tmove} {vcm_v-a18/2} {tshift+18*per+tmove+1n} {vcm_v-a19/2}
-+ {tshift+19*per+tmove} {vcm_v-a19/2} {tshift+19*per+tmove+1n} {vcm_v-a20/2})
++ {tstart+4*per+tmove} {vcm_v} {tstart+4*per+tmove+1n} {vcm_v-a5/2}
++ {tstart+5*per+tmove} {vcm_v-a5/2} {tstart+5*per+tmove+1n} {vcm_v-a6/2}
++ {tstart+6*per+tmove} {vcm_v-a6/2} {tstart+6*per+tmove+1n} {vcm_v-a7/2}
++ {tstart+7*per+tmove} {vcm_v-a7/2} {tstart+7*per+tmove+1n} {vcm_v-a8/2}
++ {tstart+8*per+tmove} {vcm_v-a8/2} {tstart+8*per+tmove+1n} {vcm_v-a9/2}
++ {tstart+9*per+tmove} {vcm_v-a9/2} {tstart+9*per+tmove+1n} {vcm_v-a10/2}
++ {tstart+10*per+tmove} {vcm_v-a10/2} {tstart+10*per+tmove+1n} {vcm_v-a11/2}
++ {tstart+11*per+tmove} {vcm_v-a11/2} {tstart+11*per+tmove+1n} {vcm_v-a12/2}
++ {tstart+12*per+tmove} {vcm_v-a12/2} {tstart+12*per+tmove+1n} {vcm_v-a13/2}
++ {tstart+13*per+tmove} {vcm_v-a13/2} {tstart+13*per+tmove+1n} {vcm_v-a14/2}
++ {tstart+14*per+tmove} {vcm_v-a14/2} {tstart+14*per+tmove+1n} {vcm_v-a15/2}
++ {tstart+15*per+tmove} {vcm_v-a15/2} {tstart+15*per+tmove+1n} {vcm_v-a16/2}
++ {tstart+16*per+tmove} {vcm_v-a16/2} {tstart+16*per+tmove+1n} {vcm_v-a17/2}
++ {tstart+17*per+tmove} {vcm_v-a17/2} {tstart+17*per+tmove+1n} {vcm_v-a18/2}
++ {tstart+18*per+tmove} {vcm_v-a18/2} {tstart+18*per+tmove+1n} {vcm_v-a19/2}
++ {tstart+19*per+tmove} {vcm_v-a19/2} {tstart+19*per+tmove+1n} {vcm_v-a20/2})
 
 * Digital pins
 vrst    rst_n 0 pwl(0 0 10n 0 10.2n {vdd})
@@ -59,8 +57,8 @@ vts2    test_sel2 0 0
 .control
 save srcp srcn vinp vinn vresp vresn holdp holdn vrefp vrefn code0 code1 code2 vdd xdut.xmdac.ck1_b xdut.d0 xdut.d1 xdut.d2 xdut.d3 xdut.d4 xdut.d5 xdut.d6 xdut.d7 xdut.xbsp.pwell xdut.xbsn.pwell xdut.bp0 xdut.bp1 xdut.bp2 xdut.bp3 xdut.bp4 xdut.bp5 xdut.bp6 xdut.bp7 xdut.bn0 xdut.bn1 xdut.bn2 xdut.bn3 xdut.bn4 xdut.bn5 xdut.bn6 xdut.bn7
 
-* 18 conversions of 100 ns from tstart = 1 ns
-tran 0.5n 1.802u 0 2n
+* 21 conversions of 100 ns from tstart = 1 ns
+tran 0.5n 2.102u 0 2n
 
 meas tran vdd_v find v(vdd) at=1n
 let half = vdd_v / 2
@@ -69,8 +67,8 @@ let half = vdd_v / 2
 echo "vin vref code vres" > stage.dat
 echo "conversion bit ck2d edge high_ck2d high_end" > dac_edges.dat
 let kick = 0
-let k = 2
-while k lt 18
+let k = 5
+while k lt 21
     let start = 1n + k * 100n
     unlet t_sample vinp_v vinn_v vrefp_v vrefn_v c0 c1 c2 outp_v outn_v holdp_v holdn_v
     meas tran t_sample when v(xdut.xmdac.ck1_b) = $&half rise=1 td=$&start
@@ -121,29 +119,29 @@ echo "vref_pins_v = $&vref"
 let bias = -1
 let junction = v(xdut.xbsp.pwell) - v(vinp)
 unlet forward
-meas tran forward max junction from=201n
+meas tran forward max junction from=501n
 let bias = max(bias, forward)
 let junction = v(xdut.xbsn.pwell) - v(vinn)
 unlet forward
-meas tran forward max junction from=201n
+meas tran forward max junction from=501n
 let bias = max(bias, forward)
 let junction = v(xdut.xbsp.pwell) - v(vdd)
 unlet forward
-meas tran forward max junction from=201n
+meas tran forward max junction from=501n
 let bias = max(bias, forward)
 let junction = v(xdut.xbsn.pwell) - v(vdd)
 unlet forward
-meas tran forward max junction from=201n
+meas tran forward max junction from=501n
 let bias = max(bias, forward)
 let unit = 0
 while unit lt 8
     let junction = v(xdut.xbsp.pwell) - v(xdut.bp$&unit)
     unlet forward
-    meas tran forward max junction from=201n
+    meas tran forward max junction from=501n
     let bias = max(bias, forward)
     let junction = v(xdut.xbsn.pwell) - v(xdut.bn$&unit)
     unlet forward
-    meas tran forward max junction from=201n
+    meas tran forward max junction from=501n
     let bias = max(bias, forward)
     let unit = unit + 1
 end
