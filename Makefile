@@ -136,8 +136,7 @@ clean:
 # Datasheet
 # ----------------------------------------------------------------------
 
-# Results of make check and make model, unless named here. A list of
-# folders is searched in order for each row and bench run.
+# Results of make check and make model, unless named here
 SIGNOFF_DIR ?= build/signoff/rumdac
 CORE_DIR    ?= build/signoff/mdac_core
 MODEL_DIR   ?= build/model

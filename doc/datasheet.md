@@ -216,45 +216,54 @@ of an ideal 9-bit back end, which converts the residue over 1.6 Vpp.
 
 The unit weights wi are in LSB of the back end (Vref/256 of residue), and
 a constant sets the code of zero input. Nominal weights are all equal to
-Vref over the back end's LSB. Calibrated weights are the measured -Wi over
-the back end's LSB, so each unit's own capacitor error is removed. The
-10-bit output is D halved and offset to mid-scale. It is not rescaled,
-because a gain applied after the 9-bit back end would move transitions by up
-to half a 10-bit LSB, so a calibrated output keeps the stage's gain error and
-stops a few codes short of 0 and 1023. INL is given in LSB of 10 bits over
-the 1.6 Vpp input, between the lowest and highest codes reached.
+Vref over the back end's LSB. Calibrated weights are the measured
+Vres(a) - Vres(b) of each unit over the back end's LSB, so each unit's own
+capacitor error is removed. The 10-bit output is D halved and offset to
+mid-scale. It is not rescaled, so a calibrated output keeps the stage's gain
+error and may stop a few codes short of 0 and 1023. INL is given in LSB of
+10 bits over the 1.6 Vpp input, over the codes reached. Codes missing inside
+that range and codes lost at each end are rows of their own.
 
 The calib bench measures the weights of one mismatch sample in test mode at
 ss, on the stage's input switches, core and controller (the comparators do
 nothing in test mode), and reads them on the OTA's outputs, where the
-model's back end reads the residue. The model built on the capacitances of
-the same loaded deck then converts a ramp of 16 points a code.
+model's back end reads the residue. The model is built from block runs of
+the same sample, as the model bench builds it, and converts a ramp of 16
+points a code.
 
+The back end resolves half a 10-bit LSB, and fractional weights place each
+sub-ADC segment at its own offset on that grid. The drawn units match within
+about 0.1 %, below that grid, so on the sign-off samples the calibrated INL
+is no better than the uncalibrated one, and the measured weights agree with
+the model's own within 0.016 %. With one unit 1 % large, calibration brings
+the INL from 0.697 to 0.252 LSB on the extracted core at ss (`make
+calplant`).
 
 ## 9. Model Parameters
 
 The real-number model in `model/` takes its parameters from block
 simulations at the same corner, and is compared with the transistor stage at
-16 DC inputs, each at least 20 mV from any threshold. The residue follows
-from charge balance on the summing nodes.
+16 DC inputs, each at least 20 mV from any threshold and 50 mV or more from
+every input that its fit uses. The residue follows from charge balance on
+the summing nodes.
 
     Vres = Voff + sum gi (Vin + e(Vin) - si Vref) - eOTA(Vres) / beta
 
 Here gi is unit i's Cs/Cf (the mean of both sides), si is +1 for a high unit
 and -1 for a low one, e(Vin) is the sampled-input error and eOTA(V) the
 OTA's input error at output V. The residue then settles from its reset
-value over the amplify window, slewing first. The parameters and the block
-run behind each are listed below.
+value over the amplify window: a fraction `tail` of the step settles with
+`tail_tau`, and the rest slews at `slew` and then settles with `tau`. The
+parameters and the block run behind each are listed below.
 
 | Parameter | Meaning | Block run |
 |---|---|---|
 | `cs_p0`..`cs_n7`, `cf_p`, `cf_n` | Unit and feedback capacitances with their wiring coupling | Read from the stage run's loaded deck, each MIM found by its nets |
 | `ota_e1`, `ota_e2`, `ota_e3` | OTA input error eOTA(V) = e1 V + e2 V^2 + e3 V^3 over the swing | ota bench, DC sweep |
-| `tau` | Closed-loop settling time constant | ota bench, loop crossover |
-| `slew` | Differential slew rate, the slew current into an estimated load | ota bench, second OTA |
+| `slew`, `tau`, `tail`, `tail_tau` | Differential slew rate, main time constant, and the fraction and time constant of a slower tail | Input switches, core and sub-ADC at 20 MS/s, fitted on a full-scale step and judged on a half- and a quarter-scale step. A tail is kept where it halves the fit error and leaves under 0.1 mV at the 10 MS/s window |
 | `residue_offset`, `beta` | Residue offset and feedback factor | Input switches, core and sub-ADC with bench-set unit bits, three codes at zero input |
 | `input_point0`..`6`, `input_error0`..`6` | Sampled-input error e(Vin), linear between the points | The same block run, six inputs with small residues |
-| `comp_offset0`..`5` | Comparator offsets, input-referred | subadc bench's bisection, three halvings |
+| `comp_offset0`..`5` | Comparator offsets, input-referred | subadc bench's bisection with three halvings, so each is the centre of a 16 mV bin (+-8 mV). Seven halvings at tt read +5.5, +4.5, +2.5, -2.5, -4.5 and -5.5 mV |
 | `noise_rms` | Sampled noise, input-referred, an estimate from `.noise` | ota bench's network, track and amplify phases |
 
 <!-- generated parameters: by doc/datasheet.tcl from build/signoff/rumdac/spec/model/tt/model_parameters.txt, build/signoff/rumdac/spec/model/ss/model_parameters.txt, build/signoff/rumdac/spec/model/ss_cold/model_parameters.txt, build/signoff/rumdac/spec/model/ff/model_parameters.txt -->
@@ -373,14 +382,8 @@ Figure 7. The MDAC core as `make layout` draws it with Magic (layout/mdac.tcl), 
 `make datasheet` rewrites the parts of this datasheet between its generated
 markers and the plots in `doc/`, from the results that `make check` and
 `make model` leave in `build/`. Other folders can be named with
-`SIGNOFF_DIR`, `CORE_DIR` and `MODEL_DIR`. A figure whose results do not
+`SIGNOFF_DIR`, `CORE_DIR` and `MODEL_DIR`. A part whose results do not
 exist is written as not run.
-
-This edition was generated from the sign-off results of the CI run of
-commit 0db55a0 (`.ci/run` in a clean clone with an empty HOME), copied into
-`build/signoff`, and from `make model` on the same sources. The commits after
-0db55a0 change documents, comments and this generator, and no circuit,
-bench or model.
 
 <!-- generated runs: by doc/datasheet.tcl from report.json and spec/values.csv of each folder -->
 The generated parts of this datasheet were read from the results below, at commit cab539f + uncommitted changes.
