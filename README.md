@@ -137,35 +137,40 @@ of `model/backend.sv` and the driver `model/model_tb.sv`) runs in Icarus. It
 samples the input, decides six thresholds with their comparator offsets,
 takes the unit bits from `rtl/controller.sv`, and forms the residue by
 charge balance from the unit and feedback capacitances, the OTA's static
-input error and the feedback factor, then settles it over the amplify
-window with the measured time constant. The model bench makes its block
-runs at each corner: the ota bench for the OTA's error, time constant, slew
-current and the noise estimate from `.noise`, the subadc bench for the
-comparator offsets, and the input switches, core and sub-ADC with
-bench-set unit bits for the residue offset, the feedback factor and a table
-of sampled-input errors. It then runs the whole stage (extracted core) at 16
-DC inputs 38 mV or more from every threshold and compares the model with it.
-The table gives the figures of the CI run of this release.
+input error and the feedback factor. It then slews and settles the residue
+over the amplify window. The model bench makes its block runs at each
+corner: the ota bench's DC sweep and `.noise` runs for the OTA's error and
+the noise estimate, the subadc bench for the comparator offsets (three
+halvings, so each offset is the centre of a 16 mV bin), the input switches,
+core and sub-ADC with bench-set unit bits for the residue offset, the
+feedback factor and a table of sampled-input errors, and the same circuit
+at 20 MS/s for the settling. The slew rate and time constants are fitted on
+a full-scale step and judged on a half- and a quarter-scale step
+(`model.settle20_residue_error_mv`). The bench then runs the whole stage
+(extracted core) at 16 DC inputs, each 20 mV or more from every threshold
+and 50 mV or more from every input of the fit, and compares the model with
+it. The table gives the figures of the CI run of section 5.
 
-| Figure | tt | ss | ss_cold | ff |
-|---|---|---|---|---|
-| Model against the stage (mV) | 0.040 | 0.107 | 0.363 | 0.077 |
-| SNDR at 20 MS/s, noise estimated from `.noise` (dB) | 60.0 | 58.9 | 60.2 | 60.3 |
-| Feedback factor of the drawn core | 0.158 | 0.155 | 0.163 | 0.158 |
-| Residue offset (mV) | -0.72 | -0.90 | -0.72 | -0.03 |
-| Settling time constant (ns) | 2.70 | 3.37 | 2.00 | 2.20 |
-| Sampled noise, input-referred (uV rms) | 209 | 224 | 196 | 197 |
+MODEL_TABLE
+
+The settling agreement is met at tt and ff and missed at ss and ss_cold,
+where the drawn core settles its full-scale step with a smaller relative
+error than its smaller steps, which no slew-limited model reproduces. The
+row stands in `signoff/pending` with its three attempts
+(`doc/design_notes.rst`, section 3), and the 20 MS/s SNDR, a stretch row,
+is missed at ss and ss_cold.
 
 The calib bench runs test mode at ss on each of three mismatch samples, reads
 the eight weights on the OTA's outputs and every unit's capacitance from the
-same loaded deck, builds the model on those capacitances, and converts a ramp
-of 16 points a code. The calibrated INL (0.33 to 0.51 LSB) is no better than
-the uncalibrated one (0.28 to 0.34 LSB), because the drawn units already
-match closely and the 9-bit back end's step is half a 10-bit LSB
-(`doc/design_notes.rst`, section 1.7). The controller's testbench
-(`bench/logic_tb.sv`) made 1,435 checks with no failure, and its reset test
-left no output unknown. The routed controller has no violation and 0.22 ns
-of setup slack at the slow corner (1.6 V, -40 C) with the 5 % derate.
+same loaded deck, builds the model from block runs of the same sample as the
+model bench does, and converts a ramp of 16 points a code. CALIB_SENTENCE
+The measured weights agree with the model's own within 0.016 %, and the
+model's exact weights give the same INL, so the figure is set by the 9-bit
+back end, whose step is half a 10-bit LSB, while the drawn units match
+within about 0.1 %. With one unit drawn 1 % large, calibration takes the
+INL from 0.697 to 0.252 LSB (`make calplant`), and in the model alone from
+0.736 to 0.165 LSB, while the same weights one unit over give 1.125 LSB
+(`tests/test_calibration.tcl`). LOGIC_SENTENCE
 
 The four planted faults of `signoff/rumdac.toml` and `signoff/mdac_core.toml`
 are listed below. Each is a patch of `tests/faults/` that the sign-off tool
@@ -173,22 +178,26 @@ applies to a copy, and each was caught in the CI run.
 
 | Fault | Slip | Row that catches it |
 |---|---|---|
-| `fault_circuit_short_bench` | One OTA cascode drawn 4.8 um wide in place of 48 um | `ota_gain` at every corner |
-| `fault_circuit_model` | Unit 5's sampling switch gated from the booster's top plate | `inl_calibrated` at ss (36.2 LSB without mismatch in a bench run) |
+| `ota_cascode_width` | One OTA cascode drawn 4.8 um wide in place of 48 um | `ota_gain` at every corner |
+| `switch_gate_boot` | Unit 5's sampling switch gated from the booster's top plate | `inl_calibrated` at ss (17.0 LSB on one mismatch sample in a bench run) |
 | `layout_plate_via` | The via where each bottom-plate wire leaves the capacitor array left out of `layout/mdac.tcl` | LVS of `make layout` |
-| `fault_logic` | The test phase register reset to a in place of b | `logic_bench` (324 failures in a bench run) |
+| `logic_phase_reset` | The test phase register reset to a in place of b | `logic_bench` (324 failures in a bench run) |
 
 ### 2.3 Runs outside CI
 
 The runs below are make targets that CI does not run. Their figures are
-recorded here and in `doc/design_review.rst`.
+recorded here and in `doc/design_review.rst`. `make calplant` was run on
+this release. The others were run on the release before it, with the same
+drawn core and circuits, before the benches took the KLU solver and the
+sub-ADC bench its shorter bisection, and were not run again.
 
 | Run | Command | Result |
 |---|---|---|
+| One unit drawn 1 % large, calibrated at ss (review finding G1) | `make calplant` | Extracted core without mismatch: the planted unit's weight 0.932 % above the others' mean and within 0.002 % of the model's, INL 0.252 LSB calibrated against 0.697 LSB uncalibrated. The intact core reads 0.279 and 0.337 LSB |
 | CK2D 200 ps early and late (review finding R3) | `make skew` | Held residues moved by 0.02 mV or less at tt (limit 0.1 mV), final extracted core |
 | CKS moved alone (review finding R4) | `make cks` | SFDR 85.72 dBc on time, 86.10 dBc with CKS 0.5 ns late, 85.99 dBc 0.25 ns early, tt, extracted core. 0.5 ns early would fall with CK1 and was not run |
 | Stage under mismatch, five samples at tt | `make mismatch` | Residue error 4.3 to 28.2 mV and residue offset -20.9 to +25.6 mV, final extracted core |
-| Crossed corners: ff at 1.7 V and 105 C with the passives low (ff_hot_lv), ss with the passives low (ss_rc_low), ff with the passives high (ff_rc_high), and ss_cold for the sub-ADC | `make crossed` | Final core: stage 4.61, 4.59 and 1.80 mV, startup 21.2 mV at ff_hot_lv (missed, listed in `signoff/pending`) and 19.3 mV at ss_rc_low. The ota bench (schematic): gain 62.1 dB or more, phase margin 83.8 degrees or more. The sub-ADC on the first drawing of the core: decision error 23.2 mV or less (2 samples a corner) |
+| Crossed corners: ff at 1.7 V and 105 C with the passives low (ff_hot_lv), ss with the passives low (ss_rc_low), ff with the passives high (ff_rc_high), and ss_cold for the sub-ADC | `make crossed` | Final core: stage 4.61, 4.59 and 1.80 mV, startup 21.2 mV at ff_hot_lv (missed, listed in `signoff/pending`) and 19.3 mV at ss_rc_low. The ota bench (schematic): gain 62.1 dB or more, phase margin 83.8 degrees or more. The sub-ADC: decision error 23.2 mV or less (2 samples a corner), run on the first drawing of the core and not again since |
 
 The residue offsets under mismatch were not traced to their devices. With
 the worst decision error (28.2 mV at the input, so 113 mV beyond +-0.4 V at
