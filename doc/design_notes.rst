@@ -399,10 +399,11 @@ cut. The CI run of this release is named in the README.
           slows it, does not hold. The settled error is open (design review
           G9). No change was tried yet.
    * - startup, crossed corner ff_hot_lv
-     - 21.2 mV (limit 20 mV), open
-     - 1. ``make crossed`` on the extracted core of this release: 21.2 mV at
-          ff, 1.7 V, 105 C with the passives low, and 19.3 mV at ss with the
-          passives low. Same settled error as the startup margin at ss. The
+     - 21.3 mV (limit 20 mV), open
+     - 1. ``make crossed`` on the extracted core: 21.2 mV at ff, 1.7 V,
+          105 C with the passives low, and 19.3 mV at ss with the passives
+          low, and 21.3 and 19.3 mV again on the benches of the release with
+          the KLU solver. Same settled error as the startup margin at ss. The
           row is listed in ``signoff/pending`` under the crossed
           configuration.
    * - model_settling_agreement

@@ -150,8 +150,9 @@ the drawn core and the model. The table gives the same columns as the first.
        the deck, which ``reset`` keeps. The sub-ADC bench never set a
        tolerance and no longer resets, sfdr and weights carry theirs on an
        ``.options`` line, and stage runs at the default.
-     - ``settle`` at every corner (0.080, 0.143, 0.019 and 0.080 mV at tt,
-       ss, ss_cold and ff on the extracted core), one ff run at
+     - ``settle`` at every corner (0.080, 0.146, 0.019 and 0.093 mV at tt,
+       ss, ss_cold and ff on the extracted core in the CI run of the
+       README), one ff run at
        1e-6 that moved ``error_mv`` by 0.005 mV, one ``stage`` run at tt at
        1e-4 that moved ``residue_error_mv`` from 4.31 to 4.49 mV, and one
        ``sfdr`` run at tt at 1e-4 that moved it by 0.9 dB. typ, startup and
@@ -208,9 +209,10 @@ the drawn core and the model. The table gives the same columns as the first.
        network, and benches set the largest time step.
      - The CI run of the release before the model: 24.5 minutes of wall
        time and 144.4 CPU minutes on 8 cores, against 160, and no run over
-       20 minutes. The CI run of this release with the model (README,
-       section 5) took 55.9 minutes and 333 CPU minutes, over the 220 of
-       W2, and one sfdr run of an earlier run took 20.8 minutes. Open.
+       20 minutes. The CI run of the release with the model took 55.9
+       minutes and 333 CPU minutes, over the 220 of W2. The cuts of G7
+       brought it to the figures of README section 5, still over the
+       budget. Open.
    * - F8
      - On the extracted core the weights bench could not find its capacitors
        by name, and w and l in the netlist give only nominal values.
@@ -220,7 +222,7 @@ the drawn core and the model. The table gives the same columns as the first.
        adds the unit's signed wiring coupling to the summing nodes.
      - ``tests/test_mim.tcl`` and ``tests/plant_mim.tcl`` (one unit planted
        1% large in a copy of the core), and ``weights`` at tt on the
-       extracted core (0.0105 %).
+       extracted core (0.0064 % in the CI run of the README).
    * - W1
      - The CPU budget for the drawn core did not close on the first cut's
        times.
@@ -233,9 +235,7 @@ the drawn core and the model. The table gives the same columns as the first.
      - One ceiling of 220 CPU minutes for the whole CI, the model fault aimed
        at the calibration bench.
      - The README's table of bench times from the CI run. The model fault
-       reruns ``calib`` alone at ss. The model, calib and flow benches and
-       the model fault took 72 run-minutes, inside the estimate, but the
-       whole CI took 333 CPU minutes against the 220 ceiling. Open.
+       reruns ``calib`` alone at ss. As F7. Open.
    * - W3
      - Calibration would see nominal capacitances, because the kit draws MIM
        mismatch inside each instance.
@@ -247,7 +247,8 @@ the drawn core and the model. The table gives the same columns as the first.
      - Model agreement at ff rested on the settling miss at ff.
      - Serious
      - As F2.
-     - ``settle`` at ff (0.0057 mV on the schematic core).
+     - ``settle`` at ff (0.093 mV on the extracted core in the CI run of the
+       README).
    * - W5
      - The core row could not run with the input switch listed in the analog
        configuration.
@@ -362,8 +363,10 @@ redrawn core.
        model's settling from its own block run in place of the ota bench's.
        Two test runs in one tree shared ``build/tests/model``, so ``make
        test`` now holds a lock on it.
-     - The README's run-time table from the CI run. ``make test`` passed in
-       10 of 10 fresh clones.
+     - The clean-clone CI run of README section 5: 223 CPU minutes and
+       35.3 minutes on 8 cores, against 180 and 30, so the budget stands in
+       ``signoff/pending`` (``ci:cpu_minutes``). Open. ``make test`` passed
+       in 10 of 10 fresh clones.
    * - G8
      - The README and the datasheet quoted runs of earlier commits, and a
        document said that later commits changed no bench when they did.
