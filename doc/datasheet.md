@@ -138,8 +138,134 @@ stretch gate nothing.
 
 ### 5.1 Stage
 
-<!-- generated spec: by doc/datasheet.tcl from build/signoff/rumdac/spec/table.md -->
-Not run.
+<!-- generated spec: by doc/datasheet.tcl from build/signoff/rumdac/spec/table.md, build/signoff/rumdac/spec/values.csv -->
+The sign-off tool's own table (`signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-21 01:53 UTC, SIGNOFF OPEN, datasheet generated at commit e268fc5 + uncommitted changes) is given below as it wrote it.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential residue error after a full-scale step at 10 MS/s, against the same stage with a 1 us amplify phase (transistors, extracted MDAC core once drawn) | at most 0.8 | 0.1457 | mV | ss | 0.0194 | 0.1457 | met on the schematic |
+| Lowest OTA DC gain over the full 1.6 Vpp differential residue swing (transistor schematic) | at least 60 | 62.119 | dB | ss | 62.119 | 67.987 | met on the schematic |
+| Differential loop phase margin at the stage feedback factor with its real loads (transistor schematic) | at least 60 | 83.046 | deg | ff | 83.046 | 94.972 | met on the schematic |
+| Worst input-referred comparator offset before trim plus aperture error at a 4.9 MHz full-scale input, fixed-seed mismatch (transistor schematic) | at most 60 | 27.998 | mV | ff sample 3 | 17.005 | 27.998 | met on the schematic |
+| Held-sample SFDR with a 1.6 Vpp differential input at 4.9 MHz (transistor schematic) | at least 64 | 75.469 | dBc | ss_cold | 75.469 | 91.004 | met on the schematic |
+| Worst relative error of a capacitor pair's test-mode weight fraction against its capacitance fraction (transistors, extracted MDAC core once drawn) | at most 0.2 | 0.0064078 | % | tt | 0.0064078 | 0.0064078 | met on the schematic |
+| Worst INL magnitude at 10 bits after calibration with test-mode weights from a mismatched transistor run (model) | at most 1 | 0.44281 | LSB | ss sample 2 | 0.36275 | 0.44281 | met on the schematic |
+| Worst INL magnitude at 10 bits with nominal weights, reported without a limit (model) | no limit | 0.28187 | LSB | ss sample 1 | 0.26657 | 0.41358 | measured on the schematic (stretch) |
+| Supply power at 10 MS/s with the references excluded (transistor schematic) | at most 3 | 1.0326 | mW | tt | 1.0326 | 1.0326 | met on the schematic |
+| Differential residue error after a full-scale step at 20 MS/s, against the same stage with a 1 us amplify phase (transistors, extracted MDAC core once drawn) | at most 0.8 | 10.791 | mV | ss | 0.7571 | 10.791 | missed on the schematic (stretch) |
+| SNDR at 20 MS/s with the ideal 9-bit back end (model) | at least 58 | 56.837 | dB | ss | 56.837 | 60.058 | missed on the schematic (stretch) |
+| Worst residue error against 4*Vin - m*Vref for the code chosen, over 64 conversions of a 1.6 Vpp sine (transistor schematic) | at most 8 | 5.645 | mV | tt | 5.645 | 5.645 | met on the schematic |
+| Worst residue error against 4*Vin - m*Vref for the code chosen, over 16 conversions across full scale (transistor schematic) | at most 8 | 3.982 | mV | ss | 1.561 | 3.982 | met on the schematic |
+| Common-mode feedback loop phase margin in the amplify phase (transistor schematic) | at least 45 | 61.825 | deg | ss_cold | 61.825 | 84.794 | met on the schematic |
+| OTA output common mode against VCM at the end of the fifth amplify phase after a 1 us supply ramp (transistor schematic) | at most 20 | 19.924 | mV | ss | 5.6469 | 19.924 | met on the schematic |
+| Worst residue difference between the model and the transistor schematic at 16 DC inputs, each 20 mV or more from any threshold | at most 1 | 0.36166 | mV | ss_cold | 0.04639 | 0.36166 | met on the schematic |
+| Failed checks of the controller self-checking bench around the model (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller outputs unknown after reset in Icarus (RTL) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller violations left after detailed routing (routed layout) | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller worst setup slack of the slow and fast corners with a 5% derate (routed layout) | at least 0 | 0.22 | ns | tt | 0.22 | 0.22 | met |
+| Controller worst hold slack of the slow and fast corners with a 5% derate (routed layout) | at least 0 | 0.349 | ns | tt | 0.349 | 0.349 | met |
+| Worst forward bias of any input-switch junction over full-scale conversions (transistor schematic) | at most 0.3 | 0.012671 | V | tt | 0.0036843 | 0.012671 | met on the schematic |
+| Time from the last unit-bit edge to CK2D rise, negative for a bit that settles after CK2D (transistors, extracted MDAC core) | at least 1 | 2.438 | ns | ss_cold | 2.438 | 2.961 | met on the schematic |
+| Codes that the calibrated 10-bit output skips between the lowest and highest codes reached (model) | at most 0 | 0 |  | ss sample 1 | 0 | 0 | met on the schematic |
+| Codes that the calibrated 10-bit output leaves unreached at the worse end of the range (model) | at most 8 | 1 |  | ss sample 1 | 1 | 1 | met on the schematic |
+| Worst residue difference between the model and the drawn core at the end of the 20 MS/s amplify window, over a half-scale and a quarter-scale step that the model's settling fit does not use (model, extracted MDAC core) | at most 0.3 | 3.3331 | mV | ss | 0.192 | 3.3331 | missed on the schematic |
+
+The figures behind that table, one a corner and sample, are those of its spec/values.csv.
+
+| Row | Where | Value | Unit | Netlist |
+|---|---|---|---|---|
+| `settling` | tt | 0.0804 | mV | schematic |
+| `settling` | ss | 0.1457 | mV | schematic |
+| `settling` | ss_cold | 0.0194 | mV | schematic |
+| `settling` | ff | 0.0932 | mV | schematic |
+| `ota_gain` | tt | 66.755323601 | dB | schematic |
+| `ota_gain` | ss | 62.119247209 | dB | schematic |
+| `ota_gain` | ss_cold | 66.718896127 | dB | schematic |
+| `ota_gain` | ff | 67.987087393 | dB | schematic |
+| `ota_phase_margin` | tt | 85.10753 | deg | schematic |
+| `ota_phase_margin` | ss | 87.00402 | deg | schematic |
+| `ota_phase_margin` | ss_cold | 94.972 | deg | schematic |
+| `ota_phase_margin` | ff | 83.04593 | deg | schematic |
+| `decision_error` | ss sample 1 | 23.9455 | mV | schematic |
+| `decision_error` | ss sample 2 | 18.7844 | mV | schematic |
+| `decision_error` | ss sample 3 | 22.9312 | mV | schematic |
+| `decision_error` | ss sample 4 | 22.9484 | mV | schematic |
+| `decision_error` | ss sample 5 | 23.9074 | mV | schematic |
+| `decision_error` | ss sample 6 | 22.9944 | mV | schematic |
+| `decision_error` | ss sample 7 | 22.9992 | mV | schematic |
+| `decision_error` | ss sample 8 | 22.9196 | mV | schematic |
+| `decision_error` | ss sample 9 | 17.0052 | mV | schematic |
+| `decision_error` | ss sample 10 | 19.0043 | mV | schematic |
+| `decision_error` | ff sample 1 | 20.0025 | mV | schematic |
+| `decision_error` | ff sample 2 | 19.8741 | mV | schematic |
+| `decision_error` | ff sample 3 | 27.9983 | mV | schematic |
+| `decision_error` | ff sample 4 | 25.2484 | mV | schematic |
+| `decision_error` | ff sample 5 | 21.9608 | mV | schematic |
+| `decision_error` | ff sample 6 | 27.8492 | mV | schematic |
+| `decision_error` | ff sample 7 | 22.0668 | mV | schematic |
+| `decision_error` | ff sample 8 | 23.9093 | mV | schematic |
+| `decision_error` | ff sample 9 | 21.0794 | mV | schematic |
+| `decision_error` | ff sample 10 | 20.0532 | mV | schematic |
+| `sfdr` | tt | 85.718 | dBc | schematic |
+| `sfdr` | ss | 80.501 | dBc | schematic |
+| `sfdr` | ss_cold | 75.469 | dBc | schematic |
+| `sfdr` | ff | 91.004 | dBc | schematic |
+| `weight_ratio` | tt | 0.00640778 | % | schematic |
+| `inl_calibrated` | ss sample 1 | 0.362749 | LSB | schematic |
+| `inl_calibrated` | ss sample 2 | 0.442807 | LSB | schematic |
+| `inl_calibrated` | ss sample 3 | 0.421769 | LSB | schematic |
+| `inl_uncalibrated` | ss sample 1 | 0.28187 | LSB | schematic |
+| `inl_uncalibrated` | ss sample 2 | 0.266574 | LSB | schematic |
+| `inl_uncalibrated` | ss sample 3 | 0.41358 | LSB | schematic |
+| `power` | tt | 1.03261 | mW | schematic |
+| `settling_20msps` | tt | 2.0801 | mV | schematic |
+| `settling_20msps` | ss | 10.7906 | mV | schematic |
+| `settling_20msps` | ss_cold | 6.0237 | mV | schematic |
+| `settling_20msps` | ff | 0.7571 | mV | schematic |
+| `sndr_20msps` | tt | 59.2488 | dB | schematic |
+| `sndr_20msps` | ss | 56.8374 | dB | schematic |
+| `sndr_20msps` | ss_cold | 57.6805 | dB | schematic |
+| `sndr_20msps` | ff | 60.0579 | dB | schematic |
+| `function_typical` | tt | 5.645 | mV | schematic |
+| `function_corners` | tt | 3.089 | mV | schematic |
+| `function_corners` | ss | 3.982 | mV | schematic |
+| `function_corners` | ss_cold | 3.252 | mV | schematic |
+| `function_corners` | ff | 1.561 | mV | schematic |
+| `cmfb_phase_margin` | tt | 81.11513 | deg | schematic |
+| `cmfb_phase_margin` | ss | 74.4211 | deg | schematic |
+| `cmfb_phase_margin` | ss_cold | 61.8249 | deg | schematic |
+| `cmfb_phase_margin` | ff | 84.79392 | deg | schematic |
+| `startup` | tt | 18.7767 | mV | schematic |
+| `startup` | ss | 19.9238 | mV | schematic |
+| `startup` | ss_cold | 5.6469 | mV | schematic |
+| `startup` | ff | 14.0358 | mV | schematic |
+| `model_agreement` | tt | 0.0463901 | mV | schematic |
+| `model_agreement` | ss | 0.102224 | mV | schematic |
+| `model_agreement` | ss_cold | 0.361661 | mV | schematic |
+| `model_agreement` | ff | 0.0875336 | mV | schematic |
+| `logic_bench` | tt | 0.0 |  | configured |
+| `logic_reset` | tt | 0.0 |  | configured |
+| `flow_violations` | tt | 0.0 |  | configured |
+| `flow_setup_slack` | tt | 0.22 | ns | configured |
+| `flow_hold_slack` | tt | 0.349 | ns | configured |
+| `switch_junction_bias` | tt | 0.0126708 | V | schematic |
+| `switch_junction_bias` | ss | 0.00368433 | V | schematic |
+| `switch_junction_bias` | ss_cold | 0.00893969 | V | schematic |
+| `switch_junction_bias` | ff | 0.0114341 | V | schematic |
+| `dac_setup_margin` | tt | 2.771 | ns | schematic |
+| `dac_setup_margin` | ss | 2.491 | ns | schematic |
+| `dac_setup_margin` | ss_cold | 2.438 | ns | schematic |
+| `dac_setup_margin` | ff | 2.961 | ns | schematic |
+| `calibrated_missing_codes` | ss sample 1 | 0.0 |  | schematic |
+| `calibrated_missing_codes` | ss sample 2 | 0.0 |  | schematic |
+| `calibrated_missing_codes` | ss sample 3 | 0.0 |  | schematic |
+| `calibrated_end_codes_lost` | ss sample 1 | 1.0 |  | schematic |
+| `calibrated_end_codes_lost` | ss sample 2 | 1.0 |  | schematic |
+| `calibrated_end_codes_lost` | ss sample 3 | 1.0 |  | schematic |
+| `model_settling_agreement` | tt | 0.244825 | mV | schematic |
+| `model_settling_agreement` | ss | 3.33311 | mV | schematic |
+| `model_settling_agreement` | ss_cold | 2.94257 | mV | schematic |
+| `model_settling_agreement` | ff | 0.192001 | mV | schematic |
 <!-- end generated spec -->
 
 ### 5.2 Drawn MDAC Core
@@ -147,8 +273,21 @@ Not run.
 The core's own configuration (`signoff/mdac_core.toml`) adds DRC, LVS and
 extraction of the drawn core to its settling row.
 
-<!-- generated spec_core: by doc/datasheet.tcl from build/signoff/mdac_core/spec/table.md -->
-Not run.
+<!-- generated spec_core: by doc/datasheet.tcl from build/signoff/mdac_core/spec/table.md, build/signoff/mdac_core/spec/values.csv -->
+The sign-off tool's own table (`signoff run signoff/mdac_core.toml` in build/signoff/mdac_core, report.json of 2026-12-21 01:53 UTC, SIGNOFF PASS, datasheet generated at commit e268fc5 + uncommitted changes) is given below as it wrote it.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Differential residue error of the drawn MDAC core after a full-scale step at 10 MS/s, against the same core with a 1 us amplify phase (extracted) | at most 0.8 | 0.1457 | mV | ss | 0.0194 | 0.1457 | met |
+
+The figures behind that table, one a corner and sample, are those of its spec/values.csv.
+
+| Row | Where | Value | Unit | Netlist |
+|---|---|---|---|---|
+| `settling` | tt | 0.0804 | mV | layout |
+| `settling` | ss | 0.1457 | mV | layout |
+| `settling` | ss_cold | 0.0194 | mV | layout |
+| `settling` | ff | 0.0932 | mV | layout |
 <!-- end generated spec_core -->
 
 ## 6. Power
@@ -156,10 +295,10 @@ Not run.
 The power of the stage is taken from the VDD pin alone. The references, VCM,
 VCMI, the clocks and the input come from their own sources.
 
-<!-- generated power: by doc/datasheet.tcl from build/signoff/rumdac/spec/power/tt/run.log, build/signoff/rumdac/spec/ota/tt/run.log, build/signoff/rumdac/spec/ota/ss/run.log, build/signoff/rumdac/spec/ota/ss_cold/run.log, build/signoff/rumdac/spec/ota/ff/run.log -->
-The whole stage draws 1.033 mW from VDD at 10 MS/s and tt, the references, VCM and VCMI excluded (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes).
+<!-- generated power: by doc/datasheet.tcl from build/signoff/rumdac/spec/power/tt/run.log, build/signoff/rumdac/spec/ota/*/run.log -->
+The whole stage draws 1.033 mW from VDD at 10 MS/s and tt, the references, VCM and VCMI excluded (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-21 01:53 UTC, SIGNOFF OPEN, datasheet generated at commit e268fc5 + uncommitted changes).
 
-The OTA and CMFB alone draw the power below in the ota bench's settled transient (schematic, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes).
+The OTA and CMFB alone draw the power below in the ota bench's settled transient (schematic).
 
 | Figure | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
@@ -193,7 +332,7 @@ each unit's capacitance from the same netlist, and the specification holds
 every weight fraction within 0.2 % of its capacitance fraction.
 
 <!-- generated weights: by doc/datasheet.tcl from build/signoff/rumdac/spec/weights/tt/weights/weights.dat -->
-The weights of one run of the weights bench at tt are listed below (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes). The worst relative error of a weight fraction against its capacitance fraction is 0.0064 %.
+The weights of one run of the weights bench at tt are listed below (extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-21 01:53 UTC, SIGNOFF OPEN, datasheet generated at commit e268fc5 + uncommitted changes).
 
 | Unit | Vres(a) (mV) | Vres(b) (mV) | W (mV) | Weight fraction | Capacitance fraction |
 |---|---|---|---|---|---|
@@ -267,7 +406,7 @@ parameters and the block run behind each are listed below.
 | `noise_rms` | Sampled noise, input-referred, an estimate from `.noise` | ota bench's network, track and amplify phases |
 
 <!-- generated parameters: by doc/datasheet.tcl from build/signoff/rumdac/spec/model/tt/model_parameters.txt, build/signoff/rumdac/spec/model/ss/model_parameters.txt, build/signoff/rumdac/spec/model/ss_cold/model_parameters.txt, build/signoff/rumdac/spec/model/ff/model_parameters.txt -->
-The model takes the parameters below at each corner, in SI units (tt, ss, ss_cold, ff from `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes).
+The model takes the parameters below at each corner, in SI units (`signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-21 01:53 UTC, SIGNOFF OPEN, datasheet generated at commit e268fc5 + uncommitted changes).
 
 | Parameter | tt | ss | ss_cold | ff |
 |---|---|---|---|---|
@@ -290,30 +429,32 @@ The model takes the parameters below at each corner, in SI units (tt, ss, ss_col
 | `cs_n7` | 5.254e-14 | 6.043e-14 | 6.043e-14 | 4.537e-14 |
 | `cf_n` | 1.051e-13 | 1.209e-13 | 1.209e-13 | 9.073e-14 |
 | `ota_e1` | 0.0003392 | 0.0003461 | 0.0003048 | 0.0003677 |
-| `ota_e2` | -2.437e-08 | -3.621e-08 | -2.773e-08 | -2.343e-08 |
-| `ota_e3` | 4.92e-05 | 0.0001181 | 4.533e-05 | 3.07e-05 |
-| `tau` | 2.703e-09 | 3.367e-09 | 1.999e-09 | 2.204e-09 |
-| `slew` | 1.852e+08 | 1.788e+08 | 1.742e+08 | 1.926e+08 |
-| `residue_offset` | -0.0007194 | -0.0008981 | -0.0007152 | -2.553e-05 |
+| `ota_e2` | -2.437e-8 | -3.621e-8 | -2.773e-8 | -2.343e-8 |
+| `ota_e3` | 4.92e-5 | 0.0001181 | 4.533e-5 | 3.07e-5 |
+| `tau` | 2.108e-9 | 3.888e-9 | 2.014e-9 | 1.286e-9 |
+| `slew` | 77370000.0 | 75790000.0 | 78190000.0 | 88100000.0 |
+| `tail` | 0.1089 | 0 | 0.1998 | 0.0959 |
+| `tail_tau` | 5.135e-9 | 3.888e-9 | 5.531e-9 | 4.044e-9 |
+| `residue_offset` | -0.0007194 | -0.0008981 | -0.0007153 | -2.553e-5 |
 | `beta` | 0.1579 | 0.155 | 0.1632 | 0.1578 |
 | `input_point0` | -0.7 | -0.7 | -0.7 | -0.7 |
-| `input_error0` | 0.0002029 | 0.0002894 | 0.0002617 | 5.566e-05 |
+| `input_error0` | 0.0002029 | 0.0002894 | 0.0002617 | 5.566e-5 |
 | `input_point1` | -0.4 | -0.4 | -0.4 | -0.4 |
-| `input_error1` | 0.0001986 | 0.0002894 | 0.0002991 | 9.6e-05 |
+| `input_error1` | 0.0001986 | 0.0002894 | 0.0002991 | 9.6e-5 |
 | `input_point2` | -0.2 | -0.2 | -0.2 | -0.2 |
-| `input_error2` | 0.000123 | 0.0002129 | 0.0003182 | 5.936e-05 |
+| `input_error2` | 0.000123 | 0.0002129 | 0.0003182 | 5.936e-5 |
 | `input_point3` | 0 | 0 | 0 | 0 |
 | `input_error3` | 0 | 0 | 0 | 0 |
 | `input_point4` | 0.2 | 0.2 | 0.2 | 0.2 |
-| `input_error4` | -9.815e-05 | -0.0001606 | -0.0002778 | -2.488e-05 |
+| `input_error4` | -9.815e-5 | -0.0001606 | -0.0002778 | -2.488e-5 |
 | `input_point5` | 0.4 | 0.4 | 0.4 | 0.4 |
-| `input_error5` | -0.000169 | -0.0002326 | -0.0002511 | -5.907e-05 |
+| `input_error5` | -0.000169 | -0.0002326 | -0.0002509 | -5.889e-5 |
 | `input_point6` | 0.7 | 0.7 | 0.7 | 0.7 |
-| `input_error6` | -0.0001779 | -0.0002254 | -0.0001913 | -2.266e-05 |
+| `input_error6` | -0.0001779 | -0.0002254 | -0.0001913 | -1.514e-5 |
 | `comp_offset0` | 0.008 | 0.008 | 0.008 | 0.008 |
 | `comp_offset1` | 0.008 | 0.008 | 0.008 | 0.008 |
-| `comp_offset2` | 0.008 | 0.008 | 0.008 | 0.008 |
-| `comp_offset3` | -0.008 | -0.008 | -0.008 | -0.008 |
+| `comp_offset2` | 0.008 | 0.008 | -0.008 | -0.008 |
+| `comp_offset3` | -0.008 | -0.008 | 0.008 | 0.008 |
 | `comp_offset4` | -0.008 | -0.008 | -0.008 | -0.008 |
 | `comp_offset5` | -0.008 | -0.008 | -0.008 | -0.008 |
 | `noise_rms` | 0.0002095 | 0.0002239 | 0.0001963 | 0.0001974 |
@@ -326,7 +467,7 @@ The model takes the parameters below at each corner, in SI units (tt, ss, ss_col
 <!-- generated fig_residue: by doc/datasheet.tcl from build/model/residue_tt.dat -->
 ![Residue transfer curve](residue_transfer.png)
 
-Figure 1. Residue against the differential input at tt at 16 DC inputs. The line joins the model's residues within each code, and the points are the transistor stage's. The lower panel gives the model less the transistors, at most 0.040 mV in this file. Source: model and transistors, `make model`, build/model/residue_tt.dat of 2026-12-20 16:13 UTC, datasheet generated at commit cab539f + uncommitted changes.
+Figure 1. Residue against the differential input at tt at 16 DC inputs. The line joins the model's residues within each code, and the points are the transistor stage's. The lower panel gives the model less the transistors. Source: model and transistors, `make model`, build/model/residue_tt.dat of 2026-12-21 02:01 UTC, datasheet generated at commit e268fc5 + uncommitted changes.
 <!-- end generated fig_residue -->
 
 ### 10.2 Residue Settling
@@ -334,15 +475,15 @@ Figure 1. Residue against the differential input at tt at 16 DC inputs. The line
 <!-- generated fig_settling: by doc/datasheet.tcl from build/signoff/rumdac/spec/settle/tt/settle_wave0, build/signoff/rumdac/spec/settle/tt/settle_wave1 -->
 ![Residue settling](residue_settling.png)
 
-Figure 2. Differential residue of conversions 5 (to -FS), 6 (to +FS) and 7 (to -FS) of the settle bench at tt, from CK2 rise. Conversions 5 and 7 take the same step from the output reset. CK2D rises 3.5 ns later (bench/timing_10m.sp), and the next stage samples at CK2 fall. The lower panel gives the output's distance from the reference run's output, whose amplify phase lasts 1 us. At 0.2 ns before CK2 falls the worst is 0.102 mV (`error_late_mv`). Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes.
+Figure 2. Differential residue of conversions 5 (to -FS), 6 (to +FS) and 7 (to -FS) of the settle bench at tt, from CK2 rise. CK2D rises 3.5 ns later, and the next stage samples at CK2 fall. The lower panel gives the output's distance from the reference run's output 0.2 ns before its CK2 fall, whose amplify phase lasts 1 us. Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-21 01:53 UTC, SIGNOFF OPEN, datasheet generated at commit e268fc5 + uncommitted changes.
 <!-- end generated fig_settling -->
 
 ### 10.3 OTA Loop Gain
 
-<!-- generated fig_loop: by doc/datasheet.tcl from build/signoff/rumdac/spec/ota/tt/loopdm.txt, build/signoff/rumdac/spec/ota/ss/loopdm.txt, build/signoff/rumdac/spec/ota/ss_cold/loopdm.txt, build/signoff/rumdac/spec/ota/ff/loopdm.txt -->
+<!-- generated fig_loop: by doc/datasheet.tcl from build/signoff/rumdac/spec/ota/*/loopdm.txt -->
 ![OTA loop gain and phase](ota_loop_gain.png)
 
-Figure 3. Differential loop gain of the OTA at the stage's feedback factor with its real loads, by Middlebrook's injection, at tt, ss, ss_cold, ff. The phase margin is 180 degrees plus the phase where the gain crosses 0 dB. Source: schematic OTA and CMFB with the core's switch devices, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes.
+Figure 3. Differential loop gain of the OTA at the stage's feedback factor with its real loads, by Middlebrook's injection, at tt, ss, ss_cold, ff. The phase margin is 180 degrees plus the phase where the gain crosses 0 dB. Source: schematic OTA and CMFB with the core's switch devices, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-21 01:53 UTC, SIGNOFF OPEN, datasheet generated at commit e268fc5 + uncommitted changes.
 <!-- end generated fig_loop -->
 
 ### 10.4 INL Before and After Calibration
@@ -350,7 +491,7 @@ Figure 3. Differential loop gain of the OTA at the stage's feedback factor with 
 <!-- generated fig_inl: by doc/datasheet.tcl from build/model/inl_tt.dat -->
 ![INL before and after calibration](inl.png)
 
-Figure 4. INL of the model at tt with nominal weights and after calibration with test-mode weights. Source: model, `make model`, build/model/inl_tt.dat of 2026-12-20 16:20 UTC, datasheet generated at commit cab539f + uncommitted changes.
+Figure 4. INL of the model at tt with nominal weights and after calibration with test-mode weights. Source: model, `make model`, build/model/inl_tt.dat of 2026-12-21 02:05 UTC, datasheet generated at commit e268fc5 + uncommitted changes.
 <!-- end generated fig_inl -->
 
 ### 10.5 Held-Sample Spectrum
@@ -358,7 +499,7 @@ Figure 4. INL of the model at tt with nominal weights and after calibration with
 <!-- generated fig_held: by doc/datasheet.tcl from build/signoff/rumdac/spec/sfdr/tt/sfdr.dat -->
 ![Held-sample spectrum](held_spectrum.png)
 
-Figure 5. Spectrum of 100 held samples (the summing-node charge frozen at CK1 fall) of a 1.6 Vpp sine with 49 cycles in the record, at 10 MS/s and tt, with no window. The SFDR is 85.72 dBc. Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-20 17:05 UTC, SIGNOFF PASS, datasheet generated at commit cab539f + uncommitted changes.
+Figure 5. Spectrum of 100 held samples (the summing-node charge frozen at CK1 fall) of a 1.6 Vpp sine with 49 cycles in the record, at 10 MS/s and tt, with no window. Source: extracted core, `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-21 01:53 UTC, SIGNOFF OPEN, datasheet generated at commit e268fc5 + uncommitted changes.
 <!-- end generated fig_held -->
 
 ### 10.6 Model Spectrum at 20 MS/s
@@ -366,7 +507,7 @@ Figure 5. Spectrum of 100 held samples (the summing-node charge frozen at CK1 fa
 <!-- generated fig_model20: by doc/datasheet.tcl from build/model/spectrum_20msps_tt.dat -->
 ![Model spectrum at 20 MS/s](model_spectrum_20msps.png)
 
-Figure 6. Output spectrum of the model with the ideal 9-bit back end at 20 MS/s and tt. The SNDR is 59.96 dB (build/model/figures_tt.txt). Source: model, `make model`, build/model/spectrum_20msps_tt.dat of 2026-12-20 16:13 UTC, datasheet generated at commit cab539f + uncommitted changes.
+Figure 6. Output spectrum of the model with the ideal 9-bit back end at 20 MS/s and tt. Source: model, `make model`, build/model/spectrum_20msps_tt.dat of 2026-12-21 02:01 UTC, datasheet generated at commit e268fc5 + uncommitted changes.
 <!-- end generated fig_model20 -->
 
 ### 10.7 Drawn MDAC Core
@@ -374,7 +515,7 @@ Figure 6. Output spectrum of the model with the ideal 9-bit back end at 20 MS/s 
 <!-- generated fig_core: by doc/datasheet.tcl from doc/mdac_core.png -->
 ![Drawn MDAC core](mdac_core.png)
 
-Figure 7. The MDAC core as `make layout` draws it with Magic (layout/mdac.tcl), plotted with KLayout. No corner applies. Source: drawn layout, doc/mdac_core.png of 2026-12-20 15:58 UTC, datasheet generated at commit cab539f + uncommitted changes.
+Figure 7. The MDAC core as `make layout` draws it with Magic (layout/mdac.tcl), plotted with KLayout by `make plot`. No corner applies. Source: drawn layout, doc/mdac_core.png of 2026-12-20 23:28 UTC.
 <!-- end generated fig_core -->
 
 ## 11. Sources
@@ -385,12 +526,17 @@ markers and the plots in `doc/`, from the results that `make check` and
 `SIGNOFF_DIR`, `CORE_DIR` and `MODEL_DIR`. A part whose results do not
 exist is written as not run.
 
-<!-- generated runs: by doc/datasheet.tcl from report.json and spec/values.csv of each folder -->
-The generated parts of this datasheet were read from the results below, at commit cab539f + uncommitted changes.
+This edition was generated from the sign-off results of the clean-clone CI
+run of commit 01d9472 (`.ci/run` with an empty HOME, README section 5),
+copied into `build/signoff`, and from `make model` at commit e268fc5, whose
+benches, circuits and model are those of 01d9472.
 
-| Configuration | Folder | Run | Date | Verdict |
-|---|---|---|---|---|
-| signoff/rumdac.toml | build/signoff/rumdac | `signoff run signoff/rumdac.toml` | report.json of 2026-12-20 17:05 UTC | SIGNOFF PASS |
-| signoff/mdac_core.toml | build/signoff/mdac_core | `signoff run signoff/mdac_core.toml` | report.json of 2026-12-20 17:05 UTC | SIGNOFF PASS |
-| make model | build/model | `make model` | newest file of 2026-12-20 16:20 UTC |  |
+<!-- generated runs: by doc/datasheet.tcl from report.json and spec/values.csv of each folder -->
+The generated parts of this datasheet were read from the results below.
+
+| Configuration | Run |
+|---|---|
+| signoff/rumdac.toml | `signoff run signoff/rumdac.toml` in build/signoff/rumdac, report.json of 2026-12-21 01:53 UTC, SIGNOFF OPEN, datasheet generated at commit e268fc5 + uncommitted changes |
+| signoff/mdac_core.toml | `signoff run signoff/mdac_core.toml` in build/signoff/mdac_core, report.json of 2026-12-21 01:53 UTC, SIGNOFF PASS, datasheet generated at commit e268fc5 + uncommitted changes |
+| make model | `make model` in build/model, newest file of 2026-12-21 02:05 UTC |
 <!-- end generated runs -->
